@@ -1,0 +1,51 @@
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG := signoff/lugsca.toml
+BENCH ?= stage
+CORNER ?= tt
+
+LEAVES := ota_core boost_n boost_p cmfb bias tgate clkgen
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+
+.PHONY: all netlists schematics logic sim signoff check test clean
+
+all: netlists logic
+
+netlists: $(NETLISTS)
+
+# each netlist gets its own folder because xschem runs that start together
+# can clobber one another's output
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem/$* $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/xschem/$* $(CURDIR)/$< > build/xschem/$*/xschem.log 2>&1
+	@test -s build/xschem/$*/$*.spice || { cat build/xschem/$*/xschem.log; echo "no netlist for $*"; exit 1; }
+	@grep -q '^\.subckt $* ' build/xschem/$*/$*.spice || { echo "$*: netlist has no .subckt line"; exit 1; }
+	cp build/xschem/$*/$*.spice $@
+
+schematics:
+	for cell in $(LEAVES); do python3 xschem/typeout.py xschem/$$cell.cell xschem/$$cell.sch || exit 1; done
+
+sim: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: all
+	signoff run $(CONFIG)
+
+# every schematic must be the one its device list types out
+check:
+	@for cell in $(LEAVES); do \
+	  python3 xschem/typeout.py xschem/$$cell.cell build/typeout.sch && \
+	  cmp -s build/typeout.sch xschem/$$cell.sch || { echo "xschem/$$cell.sch differs from its .cell"; exit 1; }; \
+	done
+	python3 -m pytest -q tests
+
+test: all check
+	@echo "pending rows (signoff/pending):"; sed 's/^/  /' signoff/pending
+	@set -o pipefail; mkdir -p build; status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,60 @@
+lugsca closed-loop gain error, plus and minus 0.75 V outputs, one transient for each range
+
+.include spice/ota.spice
+.include spice/sampler.spice
+.include build/logic/gain_ctrl.spice
+.include spice/lugsca.spice
+
+.param period=500n
+.param trel=2.37u
+.param tslot={trel+140n+2*period}
+.param tstop={tslot+2*period+20n}
+.param xeight=1
+.param vdiff={xeight*0.09375+(1-xeight)*0.375}
+
+vsup vdd_source 0 pwl(0 0 0.2u {vdd})
+rsup vdd_source vdd 0.5
+vcm_source vcm_src 0 pwl(0 0 0.2u 0.9)
+rcm vcm_src vcm 500
+ccm vcm 0 20p
+
+vphi1 phi1_src 0 pulse(0 {vdd} 10n 1n 1n 229n {period})
+rphi1 phi1_src phi1 50
+vphi2 phi2_src 0 pulse(0 {vdd} 250n 1n 1n 239n {period})
+rphi2 phi2_src phi2 50
+vrst rst_src 0 pwl(0 0 {trel} 0 {trel+1n} {vdd})
+rrst rst_src rst_n 1k
+vgain gain_src 0 {xeight*vdd}
+rgain gain_src gain 1k
+
+* plus conversion first, minus in the next, at 0.7 V common mode
+vinp_source vinp 0 pwl(0 {0.7+vdiff/2} {tslot+period-150n} {0.7+vdiff/2}
++ {tslot+period-149n} {0.7-vdiff/2})
+vinn_source vinn 0 pwl(0 {0.7-vdiff/2} {tslot+period-150n} {0.7-vdiff/2}
++ {tslot+period-149n} {0.7+vdiff/2})
+rinp vinp pin_inp 1k
+rinn vinn pin_inn 1k
+
+xdut pin_inp pin_inn voutp voutn vcm phi1 phi2 gain rst_n range ready vdd 0 lugsca
+
+xloadp voutp 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+xloadn voutn 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+crange range 0 10f
+cready ready 0 10f
+
+.options reltol=1e-5 abstol=1e-13 vntol=1e-7 method=gear
+.tran 0.1n {tstop} 0 1n uic
+.save v(vdd) v(phi1) v(phi2) v(gain) v(range) v(ready) v(vinp) v(vinn) v(voutp) v(voutn)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+run
+wrdata x8.dat v(vdd) v(phi1) v(phi2) v(gain) v(range) v(ready) v(vinp) v(vinn) v(voutp) v(voutn)
+alterparam xeight=0
+reset
+run
+wrdata x2.dat v(vdd) v(phi1) v(phi2) v(gain) v(range) v(ready) v(vinp) v(vinn) v(voutp) v(voutn)
+.endc
+.end

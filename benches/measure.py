@@ -1,0 +1,257 @@
+#!/usr/bin/env python3
+"""Figures of the whole-stage benches, from the waveforms that a deck wrote with wrdata.
+
+Every deck writes one table per transient with `set wr_singlescale` and `set wr_vecnames`,
+holding the columns named in SIGNALS.  A conversion starts at a phi1 rising edge at the pin, its
+input is the source value at the phi1 falling edge, and its output is read 2 ns before phi2
+falls.  The range it must use is the gain pin as it stood at the phi1 edge two before its own,
+because the pin passes two synchroniser flops and the range register.
+"""
+import argparse
+import math
+import re
+import sys
+
+SIGNALS = ("time", "vdd", "phi1", "phi2", "gain", "range", "ready",
+           "vinp", "vinn", "voutp", "voutn")
+FULL_SCALE = 1.6
+OUTPUT_CM = 0.9
+READ_BEFORE_FALL = 2e-9
+GAINS = {True: 8.0, False: 2.0}
+
+
+class MeasureError(Exception):
+    pass
+
+
+def load(path, needed=SIGNALS):
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    names = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in lines[0]]
+    missing = [name for name in needed if name not in names]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    columns = {name: [] for name in names}
+    for number, words in enumerate(lines[1:], 2):
+        if len(words) != len(names):
+            raise MeasureError(f"{path} line {number} has {len(words)} columns, not {len(names)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path} line {number} is not numeric")
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path} line {number} is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns["time"]
+    if len(time) < 3:
+        raise MeasureError(f"{path} holds fewer than three points")
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path} time does not increase")
+    return columns
+
+
+def value_at(time, values, when):
+    if when < time[0] or when > time[-1]:
+        raise MeasureError(f"no data at {when:.4g} s")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    share = (when - time[low]) / span
+    return values[low] + share * (values[high] - values[low])
+
+
+def crossings(time, values, level, rising):
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1] - level, values[index] - level
+        if (rising and before < 0 <= after) or (not rising and before >= 0 > after):
+            share = before / (before - after)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def conversions(wave):
+    """Every conversion whose phase 2 ends inside the table."""
+    time = wave["time"]
+    supply = max(wave["vdd"])
+    level = supply / 2
+    starts = crossings(time, wave["phi1"], level, True)
+    sample_edges = crossings(time, wave["phi1"], level, False)
+    ends = crossings(time, wave["phi2"], level, False)
+    found = []
+    for index, start in enumerate(starts):
+        sample = next((edge for edge in sample_edges if edge > start), None)
+        end = next((edge for edge in ends if sample is not None and edge > sample), None)
+        if end is None or (index + 1 < len(starts) and end > starts[index + 1]):
+            continue
+        read = end - READ_BEFORE_FALL
+        vin = value_at(time, wave["vinp"], sample) - value_at(time, wave["vinn"], sample)
+        voutp = value_at(time, wave["voutp"], read)
+        voutn = value_at(time, wave["voutn"], read)
+        pin = None
+        if index >= 2:
+            pin = value_at(time, wave["gain"], starts[index - 2] - 1e-9) > level
+        found.append({
+            "index": index,
+            "start": start,
+            "read": read,
+            "vin": vin,
+            "vout": voutp - voutn,
+            "vocm": (voutp + voutn) / 2,
+            "range": value_at(time, wave["range"], read) > level,
+            "ready": value_at(time, wave["ready"], read) > level,
+            "expected_range": pin,
+        })
+    return found
+
+
+def judged(found):
+    """Conversions while ready is high, each checked against the delayed gain pin."""
+    kept, problems = [], []
+    for conversion in found:
+        if not conversion["ready"]:
+            continue
+        expected = conversion["expected_range"]
+        if expected is None:
+            problems.append(f"conversion {conversion['index']} is ready before two phi1 edges")
+            continue
+        if conversion["range"] != expected:
+            problems.append(
+                f"conversion {conversion['index']} reports range {int(conversion['range'])}"
+                f" where the gain pin gives {int(expected)}")
+            continue
+        ideal = GAINS[expected] * conversion["vin"]
+        if abs(ideal) > FULL_SCALE / 2 * 1.05:
+            continue
+        kept.append({**conversion, "gain": GAINS[expected], "ideal": ideal})
+    return kept, problems
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    return max(values, key=abs)
+
+
+def stage(wave, planned_x8, planned_x2):
+    kept, problems = judged(conversions(wave))
+    counts = {8.0: 0, 2.0: 0}
+    for conversion in kept:
+        counts[conversion["gain"]] += 1
+    if counts[8.0] != planned_x8 or counts[2.0] != planned_x2:
+        problems.append(f"judged {counts[8.0]} x8 and {counts[2.0]} x2 conversions,"
+                        f" planned {planned_x8} and {planned_x2}")
+    figures = {}
+    if kept:
+        errors = [conversion["vout"] - conversion["ideal"] for conversion in kept]
+        figures["error_pct_fs"] = abs(worst(errors)) / FULL_SCALE * 100
+        figures["vocm_err_mv"] = worst([c["vocm"] - OUTPUT_CM for c in kept]) * 1000
+        figures["power_mw"] = power(wave, kept[0]["start"], kept[-1]["start"]) * 1000
+    if problems:
+        figures["error_pct_fs"] = 100.0
+        figures.setdefault("vocm_err_mv", 1000.0)
+    return figures, problems
+
+
+def power(wave, start, stop):
+    """Mean supply power over whole clock periods, from the current drawn out of the supply."""
+    if "isupply" not in wave:
+        raise MeasureError("the table has no isupply column")
+    if stop <= start:
+        raise MeasureError("power needs at least two conversions")
+    time, current, supply = wave["time"], wave["isupply"], wave["vdd"]
+    total = 0.0
+    for index in range(1, len(time)):
+        left, right = max(time[index - 1], start), min(time[index], stop)
+        if right <= left:
+            continue
+        middle = (left + right) / 2
+        total += value_at(time, current, middle) * value_at(time, supply, middle) * (right - left)
+    return total / (stop - start)
+
+
+def settle(wave, band):
+    """Time from the long phase 2's rising edge at the pin until the output stays in band."""
+    found = conversions(wave)
+    kept, problems = judged(found)
+    if len(kept) != 1 or kept[0]["gain"] != 8.0:
+        problems.append(f"expected one judged x8 conversion, found {len(kept)}")
+        return {"t_ns": 1e4}, problems
+    conversion = kept[0]
+    time, vout = wave["time"], [p - n for p, n in zip(wave["voutp"], wave["voutn"])]
+    supply = max(wave["vdd"])
+    rise = [edge for edge in crossings(time, wave["phi2"], supply / 2, True)
+            if conversion["start"] < edge < conversion["read"]]
+    if len(rise) != 1:
+        raise MeasureError("no single phi2 rising edge in the judged conversion")
+    final = conversion["vout"]
+    last_out = rise[0]
+    for index, when in enumerate(time):
+        if rise[0] <= when <= conversion["read"] and abs(vout[index] - final) > band:
+            last_out = when
+    return {"t_ns": (last_out - rise[0]) * 1e9, "step_v": final}, problems
+
+
+def gainerr(wave, gain):
+    kept, problems = judged(conversions(wave))
+    chosen = [c for c in kept if c["gain"] == gain]
+    plus = [c for c in chosen if c["vin"] > 0]
+    minus = [c for c in chosen if c["vin"] < 0]
+    if len(plus) != 1 or len(minus) != 1:
+        problems.append(f"expected one plus and one minus x{gain:g} conversion,"
+                        f" found {len(plus)} and {len(minus)}")
+    if problems:
+        return 100.0, problems
+    measured = plus[0]["vout"] - minus[0]["vout"]
+    ideal = gain * (plus[0]["vin"] - minus[0]["vin"])
+    return (measured / ideal - 1) * 100, problems
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    sub = parser.add_subparsers(dest="bench", required=True)
+    run = sub.add_parser("stage")
+    run.add_argument("table")
+    run.add_argument("--x8", type=int, required=True)
+    run.add_argument("--x2", type=int, required=True)
+    run = sub.add_parser("settle")
+    run.add_argument("table")
+    run.add_argument("--band", type=float, default=100e-6)
+    run = sub.add_parser("gainerr")
+    run.add_argument("x8_table")
+    run.add_argument("x2_table")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.bench == "stage":
+            figures, problems = stage(load(args.table, SIGNALS + ("isupply",)), args.x8, args.x2)
+        elif args.bench == "settle":
+            figures, problems = settle(load(args.table), args.band)
+        else:
+            figures, problems = {}, []
+            for name, table, gain in (("x8_pct", args.x8_table, 8.0), ("x2_pct", args.x2_table, 2.0)):
+                figures[name], found = gainerr(load(table), gain)
+                problems += found
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+
+    for problem in problems:
+        print(f"measure: {problem}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

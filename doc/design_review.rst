@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it, working concrete
+cases by hand. A second reading added cases 13 and 14. Each row gives the failing case, its
+severity, the fix taken and the bench, row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Output headroom at ss_cold and 1.7 V: a 4 mV rms OTA offset, ten times larger at the
+       output, drives a PMOS cascode into triode on a +0.8 V conversion.
+     - serious
+     - Drops of 0.20 V at the PMOS sources and NMOS sinks, cascode saturation voltages of
+       0.12 V or less, input pair sized for under 1.5 mV rms offset.
+     - stage (function rows) with plus and minus 0.8 V outputs at every corner. The five
+       mismatch seeds of stage at ss_cold are not run yet and stand in signoff/pending.
+   * - 2
+     - A switched CMFB leaves the output common mode off by the gap between the sinks' gate
+       voltage and the refresh reference, 12 to 25 mV at ss_cold.
+     - serious
+     - The reference comes from a replica half-branch with the same drops and the same fixed
+       and CMFB split. The replica sits in ota_core beside the branch it copies.
+     - output_cm at every corner.
+   * - 3
+     - A supply ramp alone starts a beta multiplier, so a start-up row on ramps passes with the
+       start-up device removed, and a start-up branch that stays on is not seen.
+     - serious
+     - The startup bench adds ramp_us = 0 (zero-current state at full supply) and prints the
+       start-up branch current once started.
+     - startup and startup_off at every corner, and the planted fault startup_open, which must
+       fail startup.
+   * - 4
+     - A range change applies from the third phi1 edge, so x2 inputs judged at once would be
+       amplified by 8, and settle could time a step taken in x2.
+     - serious
+     - The range output reports each conversion's range, ready rises on the third phi1 edge
+       after reset, and the benches judge each conversion against the range.
+     - stage (range change inside the run), settle and gainerr, each checking the range output.
+   * - 5
+     - pfet_01v8 is near 1 V threshold at ss_cold, so the PMOS-cascode gates and the
+       booster_n pair's tail leave no headroom.
+     - serious
+     - pfet_01v8_lvt for the PMOS cascodes, for the boost_n input pair and for every switch.
+     - ota_gain and the booster rows at ss_cold.
+   * - 6
+     - The CMFB sense capacitors start with the charge the supply ramp leaves, and 80 to 120 mV
+       remain at the first conversions.
+     - serious
+     - While rst_n is low clkgen holds p1 on and the CMFB is preset, and only conversions while
+       ready is high are judged.
+     - stage from a 1 us supply ramp, output_cm at every corner.
+   * - 7
+     - The CMFB control node touches only capacitors and gates, so .op and .ac find no output
+       common mode.
+     - serious
+     - ota brings out cmc, and the DC and AC benches hold the outputs at 0.9 V through it with
+       a servo that acts at DC only.
+     - ota and loops, which print the operating output common mode (vocm_mv) beside their
+       figures.
+   * - 8
+     - CI time came to about 210 CPU minutes.
+     - serious
+     - Only stage starts from a slow ramp, gainerr runs one transient for each range, tight
+       tolerances only where 0.02% must be resolved, CPU time measured for every bench.
+     - The CPU time of each bench in the results table of the README.
+   * - 9
+     - The default reltol of 1e-3 allows about 1 mV on a 0.9 V node, ten times the settling
+       band.
+     - minor
+     - reltol of 1e-5 in settle and gainerr, and a step-halving run of settle.
+     - ``make settle-halved``, recorded in the datasheet.
+   * - 10
+     - At ss_hot with high capacitance and a resistor 21% high, the 1.4 mS target left about 5%
+       speed margin.
+     - minor
+     - Budget at ss_hot with 1.65 pF, typical target of 1.6 mS, lvt reference device at the
+       pair's inversion level.
+     - settling at ss_hot.
+   * - 11
+     - At the fast corners, smaller units, flicker noise of the sinks and the bottom-plate short
+       bring the noise to about 110 uV.
+     - minor
+     - Budget at ff_hot, sinks of L = 2 um, bottom-plate short under 700 ohm.
+     - noise at every corner, with the two phases' contributions printed.
+   * - 12
+     - Capacitance from a summing node to its own output adds to Cf at 0.4% of gain per fF.
+     - minor
+     - At most 0.3 fF in the drawn ota, inputs and outputs on opposite edges.
+     - Not built yet: the ota layout stands in signoff/pending.
+   * - 13
+     - Ready depends only on phi1 edges, so with rst_n released as soon as vdd reaches 1.7 V,
+       ready can mark conversions valid before the bias has started.
+     - serious
+     - The minimum reset time after vdd reaches 1.7 V is stated in the datasheet (Ports), and
+       stage releases reset at exactly that time at every corner.
+     - stage at every corner (function rows).
+   * - 14
+     - Judging by the reported range lets a stage that never enters x8 pass its x8 rows, and
+       hides a range change that comes a conversion late.
+     - serious
+     - The benches take the expected range from the gain pin as it stood two phi1 edges before
+       each conversion, and fail when the range output differs or when a planned conversion
+       of either range is missing.
+     - stage, settle and gainerr through benches/measure.py, whose tests cover a range output
+       stuck at x2 and a missing conversion.

@@ -1,0 +1,37 @@
+module gain_ctrl (
+    input  logic phi1,
+    input  logic gain,
+    input  logic rst_n,
+    output logic x8,
+    output logic ready,
+    output logic preset
+);
+
+    logic [1:0] gain_sync;
+    logic [1:0] reset_sync;
+
+    // reset synchroniser, so preset drops on the second phi1 edge after release
+    always_ff @(posedge phi1 or negedge rst_n) begin
+        if (!rst_n) begin
+            reset_sync <= 2'b00;
+            ready <= 1'b0;
+        end else begin
+            reset_sync <= {reset_sync[0], 1'b1};
+            ready <= reset_sync[1];
+        end
+    end
+
+    assign preset = ~reset_sync[1];
+
+    // gain synchroniser and range register
+    always_ff @(posedge phi1 or negedge rst_n) begin
+        if (!rst_n) begin
+            gain_sync <= 2'b00;
+            x8 <= 1'b0;
+        end else begin
+            gain_sync <= {gain_sync[0], gain};
+            x8 <= gain_sync[1];
+        end
+    end
+
+endmodule

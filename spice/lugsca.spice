@@ -1,0 +1,26 @@
+* lugsca top level
+
+.subckt lugsca vinp vinn voutp voutn vcm phi1 phi2 gain rst_n range ready vdd vss
+
+* control
+xlogic phi1 gain rst_n range ready preset vdd vss gain_ctrl
+xclock phi1 phi2 range preset p1 p1_b p1d p1d_b p1dx p1dx_b p2 p2_b p2x p2x_b hold hold_b
++ pre pre_b vdd vss clkgen
+
+* switched-capacitor network
+xsampler vinp vinn vcm sum_p sum_n voutp voutn p1 p1_b p1d p1d_b p1dx p1dx_b p2 p2_b p2x p2x_b
++ hold hold_b vdd vss sampler
+
+* amplifier, inverting from sum_p to voutp
+xamp sum_n sum_p voutp voutn cmc vcm p1 p1_b p2 p2_b pre pre_b ip_tail ip_sink in_source
++ ip_boostn in_boostn ip_boostp in_boostp vdd vss ota
+
+xbias vdd vss vdd ip_tail ip_sink in_source ip_boostn in_boostn ip_boostp in_boostp bias
+
+* estimated wire loads between blocks
+cw_outp voutp vss 20f
+cw_outn voutn vss 20f
+cw_clock1 p1 vss 30f
+cw_clock2 p2 vss 30f
+
+.ends

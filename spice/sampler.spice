@@ -1,0 +1,91 @@
+* lugsca sampling network
+.subckt sampler vinp vinn vcm sum_p sum_n voutp voutn p1 p1_b p1d p1d_b p1dx p1dx_b p2 p2_b p2x p2x_b
++ hold hold_b vdd vss
+
+* 11.03 um drawn is 11.18 um in the model, so 125 um2 at 2 fF/um2 gives 250 fF
+* group a, side p
+xcsa_p1 sum_p bpa_p sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
+xcsa_p2 sum_p bpa_p sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
+* group b, side p
+xcsb_p1 sum_p bpb_p sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
+xcsb_p2 sum_p bpb_p sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
+xcsb_p3 sum_p bpb_p sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
+xcsb_p4 sum_p bpb_p sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
+xcsb_p5 sum_p bpb_p sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
+xcsb_p6 sum_p bpb_p sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
+
+* group a, side n
+xcsa_n1 sum_n bpa_n sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
+xcsa_n2 sum_n bpa_n sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
+* group b, side n
+xcsb_n1 sum_n bpb_n sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
+xcsb_n2 sum_n bpb_n sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
+xcsb_n3 sum_n bpb_n sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
+xcsb_n4 sum_n bpb_n sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
+xcsb_n5 sum_n bpb_n sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
+xcsb_n6 sum_n bpb_n sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
+
+* feedback units
+xcf_p sum_p voutp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
+xcf_n sum_n voutn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
+
+* input switches, side p
+xina_p1 vinp bpa_p p1d p1d_b vdd vss tgate
+xina_p2 vinp bpa_p p1d p1d_b vdd vss tgate
+xinb_p1 vinp bpb_p p1dx p1dx_b vdd vss tgate
+xinb_p2 vinp bpb_p p1dx p1dx_b vdd vss tgate
+xinb_p3 vinp bpb_p p1dx p1dx_b vdd vss tgate
+xinb_p4 vinp bpb_p p1dx p1dx_b vdd vss tgate
+xinb_p5 vinp bpb_p p1dx p1dx_b vdd vss tgate
+xinb_p6 vinp bpb_p p1dx p1dx_b vdd vss tgate
+
+* group b plates to vcm in x2, side p
+xhold_p1 vcm bpb_p hold hold_b vdd vss tgate
+xhold_p2 vcm bpb_p hold hold_b vdd vss tgate
+xhold_p3 vcm bpb_p hold hold_b vdd vss tgate
+
+* input switches, side n
+xina_n1 vinn bpa_n p1d p1d_b vdd vss tgate
+xina_n2 vinn bpa_n p1d p1d_b vdd vss tgate
+xinb_n1 vinn bpb_n p1dx p1dx_b vdd vss tgate
+xinb_n2 vinn bpb_n p1dx p1dx_b vdd vss tgate
+xinb_n3 vinn bpb_n p1dx p1dx_b vdd vss tgate
+xinb_n4 vinn bpb_n p1dx p1dx_b vdd vss tgate
+xinb_n5 vinn bpb_n p1dx p1dx_b vdd vss tgate
+xinb_n6 vinn bpb_n p1dx p1dx_b vdd vss tgate
+
+* group b plates to vcm in x2, side n
+xhold_n1 vcm bpb_n hold hold_b vdd vss tgate
+xhold_n2 vcm bpb_n hold hold_b vdd vss tgate
+xhold_n3 vcm bpb_n hold hold_b vdd vss tgate
+
+* bottom-plate shorts in proportion to the groups, laid both ways round
+xsha1 bpa_p bpa_n p2 p2_b vdd vss tgate
+xsha2 bpa_n bpa_p p2 p2_b vdd vss tgate
+xsha3 bpa_p bpa_n p2 p2_b vdd vss tgate
+xshb1 bpb_p bpb_n p2x p2x_b vdd vss tgate
+xshb2 bpb_n bpb_p p2x p2x_b vdd vss tgate
+xshb3 bpb_p bpb_n p2x p2x_b vdd vss tgate
+xshb4 bpb_n bpb_p p2x p2x_b vdd vss tgate
+xshb5 bpb_p bpb_n p2x p2x_b vdd vss tgate
+xshb6 bpb_n bpb_p p2x p2x_b vdd vss tgate
+xshb7 bpb_p bpb_n p2x p2x_b vdd vss tgate
+xshb8 bpb_n bpb_p p2x p2x_b vdd vss tgate
+xshb9 bpb_p bpb_n p2x p2x_b vdd vss tgate
+
+* summing nodes to vcm, one unit each to keep the injected charge small
+xsum_p vcm sum_p p1 p1_b vdd vss tgate
+xsum_n vcm sum_n p1 p1_b vdd vss tgate
+
+* output short
+xout1 voutp voutn p1 p1_b vdd vss tgate
+xout2 voutn voutp p1 p1_b vdd vss tgate
+
+* estimated wire loads
+cw_sum_p sum_p vss 100f
+cw_sum_n sum_n vss 100f
+cw_bpa_p bpa_p vss 15f
+cw_bpa_n bpa_n vss 15f
+cw_bpb_p bpb_p vss 40f
+cw_bpb_n bpb_n vss 40f
+.ends sampler

@@ -1,0 +1,166 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
+PERIOD = 500e-9
+STEP = 0.5e-9
+SUPPLY = 1.8
+
+
+def pulse(t, rise, fall):
+    """Clock level with 1 ns edges, high from rise to fall."""
+    if t < rise or t > fall + 1e-9:
+        return 0.0
+    if t < rise + 1e-9:
+        return SUPPLY * (t - rise) / 1e-9
+    if t > fall:
+        return SUPPLY * (1 - (t - fall) / 1e-9)
+    return SUPPLY
+
+
+def make_wave(plan, ready_from=2, range_of=None, settle_tau=None, current=1e-3):
+    """plan: one (vin, gain_pin, output_error) a conversion, gain_pin as it stands during it."""
+    columns = {name: [] for name in measure.SIGNALS + ("isupply",)}
+    count = len(plan)
+    t = 0.0
+    while t < count * PERIOD:
+        slot = int(t // PERIOD)
+        local = t - slot * PERIOD
+        vin, _, error = plan[slot]
+        pins = [p[1] for p in plan]
+        expected = pins[slot - 2] if slot >= 2 else 0
+        in_range = range_of(slot) if range_of else expected
+        gain = 8.0 if in_range else 2.0
+        phi2 = pulse(local, 250e-9, 490e-9)
+        target = gain * vin + error
+        if 250e-9 <= local <= 495e-9:
+            if settle_tau:
+                vout = target * (1 - math.exp(-(local - 250e-9) / settle_tau))
+            else:
+                vout = target
+        else:
+            vout = 0.0
+        columns["time"].append(t)
+        columns["vdd"].append(SUPPLY)
+        columns["phi1"].append(pulse(local, 10e-9, 240e-9))
+        columns["phi2"].append(phi2)
+        columns["gain"].append(SUPPLY * plan[slot][1])
+        columns["range"].append(SUPPLY * in_range)
+        columns["ready"].append(SUPPLY if slot >= ready_from else 0.0)
+        columns["vinp"].append(0.7 + vin / 2)
+        columns["vinn"].append(0.7 - vin / 2)
+        columns["voutp"].append(0.9 + vout / 2)
+        columns["voutn"].append(0.9 - vout / 2)
+        columns["isupply"].append(current)
+        t += STEP
+    return columns
+
+
+def write(path, wave):
+    names = list(wave)
+    with open(path, "w") as handle:
+        handle.write(" ".join(name if name in ("time", "isupply") else f"v({name})" for name in names) + "\n")
+        for row in zip(*(wave[name] for name in names)):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+STAGE_PLAN = [(0.0, 1, 0.0), (0.0, 1, 0.0),
+              (0.05, 1, 0.0), (-0.1, 1, 0.004), (0.0, 0, 0.0),
+              (0.02, 0, 0.0), (0.01, 0, 0.0), (0.2, 0, 0.0)]
+
+
+def test_stage_known_error():
+    figures, problems = measure.stage(make_wave(STAGE_PLAN), planned_x8=4, planned_x2=2)
+    assert problems == []
+    # 4 mV on a 1.6 V full scale
+    assert figures["error_pct_fs"] == pytest.approx(0.25, rel=1e-3)
+    assert figures["power_mw"] == pytest.approx(1.8, rel=1e-3)
+
+
+def test_stage_skips_overrange():
+    plan = STAGE_PLAN[:3] + [(0.25, 1, 0.5)] + STAGE_PLAN[3:]
+    figures, problems = measure.stage(make_wave(plan), planned_x8=4, planned_x2=2)
+    assert problems == []
+    assert figures["error_pct_fs"] == pytest.approx(0.25, rel=1e-3)
+
+
+def test_stage_worst_common_mode_in_both_orders():
+    for first, second in ((0.005, -0.012), (-0.012, 0.005)):
+        wave = make_wave(STAGE_PLAN)
+        for index, t in enumerate(wave["time"]):
+            slot = int(t // PERIOD)
+            shift = first if slot == 3 else second if slot == 6 else 0.0
+            wave["voutp"][index] += shift
+            wave["voutn"][index] += shift
+        figures, _ = measure.stage(wave, planned_x8=4, planned_x2=2)
+        assert figures["vocm_err_mv"] == pytest.approx(-12.0, rel=1e-3)
+
+
+def test_stage_fails_when_range_ignores_the_pin():
+    wave = make_wave(STAGE_PLAN, range_of=lambda slot: 0)
+    figures, problems = measure.stage(wave, planned_x8=4, planned_x2=2)
+    assert figures["error_pct_fs"] == 100.0
+    assert any("gain pin gives 1" in problem for problem in problems)
+
+
+def test_stage_fails_on_a_missing_conversion():
+    figures, problems = measure.stage(make_wave(STAGE_PLAN, ready_from=4),
+                                      planned_x8=4, planned_x2=2)
+    assert figures["error_pct_fs"] == 100.0
+    assert problems
+
+
+def test_settle_exponential():
+    tau = 10e-9
+    plan = [(0.0, 1, 0.0), (0.0, 1, 0.0), (0.0625, 1, 0.0)]
+    figures, problems = measure.settle(make_wave(plan, ready_from=2, settle_tau=tau), 100e-6)
+    assert problems == []
+    expected = tau * math.log(0.5 / 100e-6) * 1e9
+    assert figures["t_ns"] == pytest.approx(expected, abs=1.0)
+
+
+def test_gainerr_sign_and_size():
+    plan = [(0.0, 1, 0.0), (0.0, 1, 0.0), (0.09375, 1, 0.0015), (-0.09375, 1, -0.0015)]
+    value, problems = measure.gainerr(make_wave(plan), 8.0)
+    assert problems == []
+    assert value == pytest.approx(0.2, rel=1e-3)
+    plan = [(0.0, 1, 0.0), (0.0, 1, 0.0), (-0.09375, 1, 0.0015), (0.09375, 1, -0.0015)]
+    value, _ = measure.gainerr(make_wave(plan), 8.0)
+    assert value == pytest.approx(-0.2, rel=1e-3)
+
+
+def test_cli_prints_figures(tmp_path):
+    table = tmp_path / "stage.dat"
+    write(table, make_wave(STAGE_PLAN))
+    done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "stage", str(table),
+                           "--x8", "4", "--x2", "2"], capture_output=True, text=True)
+    assert done.returncode == 0
+    assert "error_pct_fs = 0.25" in done.stdout
+
+
+@pytest.mark.parametrize("damage", ["missing", "empty", "garbled", "column", "short"])
+def test_cli_fails_on_bad_input(tmp_path, damage):
+    table = tmp_path / "stage.dat"
+    if damage != "missing":
+        write(table, make_wave(STAGE_PLAN))
+        lines = table.read_text().splitlines()
+        if damage == "empty":
+            lines = []
+        elif damage == "garbled":
+            lines[40] = lines[40].replace("e", "x", 1)
+        elif damage == "column":
+            lines[0] = lines[0].replace("ready", "readz")
+        else:
+            lines[41] = " ".join(lines[41].split()[:-1])
+        table.write_text("\n".join(lines) + "\n")
+    done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "stage", str(table),
+                           "--x8", "4", "--x2", "2"], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "error_pct_fs" not in done.stdout
