@@ -24,6 +24,14 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' build/xschem/$*/$*.spice || { echo "$*: netlist has no .subckt line"; exit 1; }
 	cp build/xschem/$*/$*.spice $@
 
+logic: build/logic/gain_ctrl.spice
+
+build/logic/gain_ctrl.spice: rtl/gain_ctrl.sv scripts/synth_logic.tcl scripts/logic_spice.py
+	@mkdir -p build/logic
+	yosys -q -l build/logic/yosys.log -c scripts/synth_logic.tcl
+	python3 scripts/logic_spice.py build/logic/gain_ctrl.json \
+	  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice gain_ctrl $@
+
 schematics:
 	for cell in $(LEAVES); do python3 xschem/typeout.py xschem/$$cell.cell xschem/$$cell.sch || exit 1; done
 

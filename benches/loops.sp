@@ -1,6 +1,5 @@
 amplifying-phase loops of the ota, broken at the core outputs and at both boosters
 
-.param vdd=1.8
 .include spice/sampler.spice
 
 * ota leaves wired as in the ota cell, with probes at each break

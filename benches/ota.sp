@@ -1,6 +1,5 @@
 ota open-loop dc gain at 0.9 V output common mode
 
-.param vdd=1.8
 .include spice/ota.spice
 
 xdut vinp vinn voutp voutn cmc vcm p1 p1_b p2 p2_b pre pre_b ip_tail ip_sink in_source

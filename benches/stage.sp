@@ -6,9 +6,11 @@ lugsca whole stage from power-up, x8 then x2
 .include spice/lugsca.spice
 
 .param period=500n
-* reset is released in the middle of phase 2, at the minimum reset time after vdd reaches 1.7 V
-.param trel=3.37u
-.param tslot={trel+140n+2*period}
+* reset is released at exactly the minimum reset time of the Ports table, 11.4 us after vdd
+* passes 1.7 V on its 1 us ramp; at 1.7, 1.8 and 1.9 V this falls in phase 2
+.param trel={1u*1.7/vdd+11.4u}
+* the first judged conversion starts on the third phi1 edge after release
+.param tslot={10n+(floor((trel-10n)/period)+3)*period}
 .param tstop={tslot+10*period+20n}
 
 * supply and reference
@@ -56,7 +58,7 @@ crange range 0 10f
 cready ready 0 10f
 
 .options reltol=1e-4 method=gear
-.run
+.tran 0.2n {tstop}
 .save v(vdd) v(phi1) v(phi2) v(gain) v(range) v(ready) v(vinp) v(vinn) v(voutp) v(voutn) i(vsup)
 
 .control
