@@ -8,9 +8,16 @@ CORNER ?= tt
 LEAVES := ota_core boost_n boost_p cmfb bias tgate clkgen
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics logic sim signoff check test clean
+.PHONY: all setup netlists schematics logic sim settle-halved plot signoff check test clean
 
 all: netlists logic
+
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	@mkdir -p build
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 netlists: $(NETLISTS)
 
@@ -38,11 +45,22 @@ schematics:
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# settle again with half the maximum step; t_ns must move by less than 2 ns
+settle-halved: all
+	signoff sim $(CONFIG) settle --corner $(CORNER) --at maxstep=0.25e-9 --out build/signoff/settle_halved
+
+# the stage bench at tt and its waveform
+STAGE_TABLE := build/signoff/plot/spec/stage/tt/stage.dat
+
+plot: setup all
+	signoff sim $(CONFIG) stage --corner tt --out build/signoff/plot
+	python3 scripts/plot_stage.py $(STAGE_TABLE) doc/plots/stage_tt.png --title "stage bench, tt, schematic"
+
 signoff: all
 	signoff run $(CONFIG)
 
 # every schematic must be the one its device list types out
-check:
+check: setup
 	@for cell in $(LEAVES); do \
 	  python3 xschem/typeout.py xschem/$$cell.cell build/typeout.sch && \
 	  cmp -s build/typeout.sch xschem/$$cell.sch || { echo "xschem/$$cell.sch differs from its .cell"; exit 1; }; \

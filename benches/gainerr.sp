@@ -6,7 +6,9 @@ lugsca closed-loop gain error, plus and minus 0.75 V outputs, one transient for 
 .include spice/lugsca.spice
 
 .param period=500n
-.param trel=2.37u
+* the bias starts within 0.1 us of the 0.2 us ramp and the preset takes about 0.5 us, so
+* reset is released well before the stage bench's minimum reset time, in mid phase 2
+.param trel=1.37u
 .param tslot={trel+140n+2*period}
 .param tstop={tslot+2*period+20n}
 .param xeight=1

@@ -6,7 +6,9 @@ lugsca x8 settling of a 0.5 V differential output step, phase 2 lengthened to 2 
 .include spice/lugsca.spice
 
 .param period=500n
-.param trel=2.37u
+* the bias starts within 0.1 us of the 0.2 us ramp and the preset takes about 0.5 us, so
+* reset is released well before the stage bench's minimum reset time, in mid phase 2
+.param trel=1.37u
 * the judged conversion starts on the third phi1 edge after release
 .param edges={floor(trel/period)+4}
 .param tslot={(edges-1)*period+10n}
