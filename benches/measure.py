@@ -202,7 +202,7 @@ def settle(wave, band):
     return {"t_ns": (last_out - rise[0]) * 1e9, "step_v": final}, problems
 
 
-def gainerr(wave, gain):
+def plus_minus(wave, gain):
     kept, problems = judged(conversions(wave))
     chosen = [c for c in kept if c["gain"] == gain]
     plus = [c for c in chosen if c["vin"] > 0]
@@ -210,11 +210,26 @@ def gainerr(wave, gain):
     if len(plus) != 1 or len(minus) != 1:
         problems.append(f"expected one plus and one minus x{gain:g} conversion,"
                         f" found {len(plus)} and {len(minus)}")
+        return None, None, problems
+    return plus[0], minus[0], problems
+
+
+def gainerr(wave, gain):
+    plus, minus, problems = plus_minus(wave, gain)
     if problems:
         return 100.0, problems
-    measured = plus[0]["vout"] - minus[0]["vout"]
-    ideal = gain * (plus[0]["vin"] - minus[0]["vin"])
+    measured = plus["vout"] - minus["vout"]
+    ideal = gain * (plus["vin"] - minus["vin"])
     return (measured / ideal - 1) * 100, problems
+
+
+def offset(wave, gain):
+    """Output offset in mV: what the plus and minus conversions share beyond gain times input."""
+    plus, minus, problems = plus_minus(wave, gain)
+    if problems:
+        return 1000.0, problems
+    shared = (plus["vout"] + minus["vout"]) / 2 - gain * (plus["vin"] + minus["vin"]) / 2
+    return shared * 1000, problems
 
 
 def main(argv=None):
@@ -240,8 +255,11 @@ def main(argv=None):
         else:
             figures, problems = {}, []
             for name, table, gain in (("x8_pct", args.x8_table, 8.0), ("x2_pct", args.x2_table, 2.0)):
-                figures[name], found = gainerr(load(table), gain)
+                wave = load(table)
+                figures[name], found = gainerr(wave, gain)
                 problems += found
+                if gain == 8.0:
+                    figures["x8_offset_mv"], _ = offset(wave, gain)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

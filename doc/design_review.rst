@@ -20,15 +20,19 @@ severity, the fix taken and the bench, row or run that covers it.
      - serious
      - Drops of 0.20 V at the PMOS sources and NMOS sinks, cascode saturation voltages of
        0.12 V or less, input pair sized for under 1.5 mV rms offset.
-     - stage (function rows) with plus and minus 0.8 V outputs at every corner. The five
-       mismatch seeds of stage at ss_cold are not run yet and stand in signoff/pending.
+     - stage (function rows) with plus and minus 0.8 V outputs at every corner, and the drops
+       printed by ota (source_drop_mv, sink_drop_mv) at every corner. gainerr prints the x8
+       output offset of each mismatch sample, 21.7 mV rms over 30 samples at tt, which misses
+       the 1.5 mV rms input target and stands in signoff/pending. The five mismatch seeds of
+       stage at ss_cold are not run yet and stand in signoff/pending.
    * - 2
      - A switched CMFB leaves the output common mode off by the gap between the sinks' gate
        voltage and the refresh reference, 12 to 25 mV at ss_cold.
      - serious
      - The reference comes from a replica half-branch with the same drops and the same fixed
        and CMFB split. The replica sits in ota_core beside the branch it copies.
-     - output_cm at every corner.
+     - output_cm at every corner. It is missed at ff_hot and ff_cold after the preset opens
+       and stands in signoff/pending, with the analysis in the failures record.
    * - 3
      - A supply ramp alone starts a beta multiplier, so a start-up row on ramps passes with the
        start-up device removed, and a start-up branch that stays on is not seen.
@@ -76,7 +80,7 @@ severity, the fix taken and the bench, row or run that covers it.
        band.
      - minor
      - reltol of 1e-5 in settle and gainerr, and a step-halving run of settle.
-     - ``make settle-halved``, recorded in the datasheet.
+     - ``make settle-halved``, whose figure is recorded in the README results.
    * - 10
      - At ss_hot with high capacitance and a resistor 21% high, the 1.4 mS target left about 5%
        speed margin.
@@ -110,4 +114,5 @@ severity, the fix taken and the bench, row or run that covers it.
        each conversion, and fail when the range output differs or when a planned conversion
        of either range is missing.
      - stage, settle and gainerr through benches/measure.py, whose tests cover a range output
-       stuck at x2 and a missing conversion.
+       stuck at x2 and a missing conversion, and the planted fault gain_tied_low (gain_ctrl's
+       gain input tied low in the top level), which must fail settling.

@@ -136,6 +136,23 @@ def test_gainerr_sign_and_size():
     assert value == pytest.approx(-0.2, rel=1e-3)
 
 
+def test_offset_sign_and_size_in_both_orders():
+    plan = [(0.0, 1, 0.0), (0.0, 1, 0.0), (0.09375, 1, 0.004), (-0.09375, 1, 0.002)]
+    value, problems = measure.offset(make_wave(plan), 8.0)
+    assert problems == []
+    assert value == pytest.approx(3.0, rel=1e-3)
+    plan = [(0.0, 1, 0.0), (0.0, 1, 0.0), (-0.09375, 1, -0.002), (0.09375, 1, -0.004)]
+    value, _ = measure.offset(make_wave(plan), 8.0)
+    assert value == pytest.approx(-3.0, rel=1e-3)
+
+
+def test_offset_fails_without_a_minus_conversion():
+    plan = [(0.0, 1, 0.0), (0.0, 1, 0.0), (0.09375, 1, 0.0), (0.09375, 1, 0.0)]
+    value, problems = measure.offset(make_wave(plan), 8.0)
+    assert problems
+    assert value == 1000.0
+
+
 def test_cli_prints_figures(tmp_path):
     table = tmp_path / "stage.dat"
     write(table, make_wave(STAGE_PLAN))

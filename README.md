@@ -31,12 +31,63 @@ settling are the same in both ranges.
 Every figure below is from the schematic, with junction areas and estimated wire loads, at
 tt (1.8 V, 27 C) unless the row says otherwise. They come from the run
 `signoff run signoff/lugsca.toml` of RESULTS_RUN, whose verdict was RESULTS_VERDICT. The CPU
-time is that of `signoff sim signoff/lugsca.toml BENCH --corner tt` for the bench's runs at tt,
-measured with `/usr/bin/time` on a loaded machine.
+time is the user time of `signoff sim signoff/lugsca.toml BENCH --corner tt` under
+`/usr/bin/time`, with other runs sharing the machine. At tt the benches take about 61 CPU
+minutes, 50 of them in the 30 gainerr samples, and the whole sign-off about 124.
 
-RESULTS_TABLE
+| row | limit | tt | worst corner | met | bench | CPU at tt |
+|---|---|---|---|---|---|---|
+| ota_gain | at least 85 dB | 105.0 dB | 100.0 dB (ff_hot) | yes | ota | 2.4 s |
+| x8_pm | at least 60 deg | 88.0 deg | 86.4 deg (ff_hot) | yes | loops | 16.6 s |
+| x2_pm | at least 60 deg | 90.2 deg | 88.2 deg (ff_hot) | yes | loops | (same run) |
+| cm_pm | at least 45 deg | 92.5 deg | 92.5 deg (tt) | yes | loops | (same run) |
+| boost_n_pm | at least 45 deg | 70.5 deg | 68.9 deg (ss_cold) | yes | loops | (same run) |
+| boost_p_pm | at least 45 deg | 71.1 deg | 70.2 deg (ff_cold) | yes | loops | (same run) |
+| boost_n_cm_pm | at least 45 deg | 58.6 deg | 55.5 deg (ff_hot) | yes | loops | (same run) |
+| boost_p_cm_pm | at least 45 deg | 66.6 deg | 65.3 deg (ff_hot) | yes | loops | (same run) |
+| startup | at most 10 us | 0.037 us | 0.053 us (ss_hot, ramp_us 0) | yes | startup | 11.6 s, three ramps |
+| startup_off | at most 1% | 6.4e-6 % | 7.8e-5 % (ss_hot) | yes | startup | (same runs) |
+| settling | at most 200 ns | 63.1 ns | 82.4 ns (ss_hot) | yes | settle | 120 s |
+| noise, 125 C | at most 120 uV | 107.4 uV | 112.8 uV (ff_cold and ff_hot) | yes | noise | 7.4 s |
+| gain_error_x8 | within 0.5%, 3 sigma of 30 samples | -0.110 % | tt only | yes | gainerr | 99 s a sample |
+| gain_error_x2 | within 0.5%, 3 sigma of 30 samples | -0.123 % | tt only | yes | gainerr | (same runs) |
+| output_cm | within 30 mV | 10.4 mV | 58.2 mV (ff_hot) | no, missed at ff_hot and ff_cold | stage | 509 s |
+| power | at most 5 mW | 1.02 mW | tt only | yes | stage | (same run) |
+| function_typ | at most 0.5% FS | 0.0040 % FS | tt only | yes | stage | (same run) |
+| function | at most 0.5% FS | 0.0040 % FS | 0.0111 % FS (ss_hot) | yes | stage | (same run) |
+| model_agreement | at most 0.1% FS | none | none | no, the model is not built | model | not built |
+| sfdr (stretch) | at least 72 dB | none | none | not measured, gates nothing | model | not built |
+| logic_bench | no failures | none | none | no, not built | logic | not built |
+| logic_reset | no unknown outputs | none | none | no, not built | logic | not built |
+| logic_slack | no negative slack | none | none | no, not built | flow | not built |
+| logic_route | no violations | none | none | no, not built | flow | not built |
+
+The gain errors are the 3-sigma figures of 30 mismatch samples at tt, whose extremes run from
+-0.110% to +0.096% in x8 and from -0.123% to +0.111% in x2. Noise is estimated from .noise of
+both phases at 125 C and includes kT/C of the sampling and amplifying phases, because ngspice
+has no periodic noise analysis. The settle bench with half its maximum step (`make
+settle-halved`) gives 63.3 ns at tt against 63.1 ns, a change of 0.3 ns.
 
 The whole CI run (`.ci/run` in a clean clone, 8 cores) took RESULTS_WALL of wall time.
+
+## Operating point
+
+The ota bench holds the output common mode at 0.9 V through cmc and prints the drops across the
+PMOS sources and the NMOS sinks, which the boosters set, and the gap between cmc and the CMFB
+reference. Figures are from the schematic, in the run above.
+
+| corner | source drop | sink drop | cmc - vcmref |
+|---|---|---|---|
+| tt | 250 mV | 268 mV | 2.4 mV |
+| ss_cold | 182 mV | 212 mV | -0.8 mV |
+| ss_hot | 281 mV | 310 mV | 3.7 mV |
+| ff_cold | 239 mV | 247 mV | 6.4 mV |
+| ff_hot | 362 mV | 367 mV | 10.7 mV |
+
+The drops were planned at 0.20 V. They come out near it only at ss_cold, the corner that sets
+the output headroom, and grow to about 0.36 V at ff_hot, where the thresholds are lowest and the
+headroom is widest. The gap between cmc and vcmref is roughly what the output common mode settles to
+above 0.9 V, and it is behind the output_cm misses at the fast corners (doc/failures.md).
 
 ![stage bench at tt](doc/plots/stage_tt.png)
 
@@ -53,7 +104,7 @@ input of each judged conversion, at the instant the output is read.
 | vcm | input | 0.9 V reference, at most 500 ohm behind 20 pF |
 | phi1, phi2 | input | two-phase non-overlapping clocks, 2 MHz, CMOS levels, at least 8 ns non-overlap |
 | gain | input | 1 selects x8, 0 selects x2 |
-| rst_n | input | asynchronous reset, active low; must stay low for at least 11.4 us after vdd passes 1.7 V |
+| rst_n | input | asynchronous reset, active low, held low for at least 11.4 us after vdd passes 1.7 V |
 | range | output | 1 while the conversion in phase 2 was taken in x8 |
 | ready | output | high from the third rising edge of phi1 after reset is released |
 | vdd, vss | supply | 1.7 to 1.9 V |
