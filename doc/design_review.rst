@@ -87,7 +87,7 @@ severity, the fix taken and the bench, row or run that covers it.
      - minor
      - Budget at ss_hot with 1.65 pF, typical target of 1.6 mS, lvt reference device at the
        pair's inversion level.
-     - settling at ss_hot.
+     - settling at ss_hot, and the input pair's gm printed by ota (gm_ms) at every corner.
    * - 11
      - At the fast corners, smaller units, flicker noise of the sinks and the bottom-plate short
        bring the noise to about 110 uV.
