@@ -30,9 +30,12 @@ severity, the fix taken and the bench, row or run that covers it.
        voltage and the refresh reference, 12 to 25 mV at ss_cold.
      - serious
      - The reference comes from a replica half-branch with the same drops and the same fixed
-       and CMFB split. The replica sits in ota_core beside the branch it copies.
-     - output_cm at every corner. It is missed at ff_hot and ff_cold after the preset opens
-       and stands in signoff/pending, with the analysis in the failures record.
+       and CMFB split. The replica sits in ota_core beside the branch it copies, built of the
+       main devices' own fingers so that the narrow-width effect matches, and the sense
+       capacitors are large beside the sinks' gate load on cmc.
+     - output_cm at every corner, and the gap between cmc and vcmref printed by ota
+       (cmc_offset_mv) at every corner. The first cut missed output_cm at the fast corners;
+       the failures record gives the cause and the fix.
    * - 3
      - A supply ramp alone starts a beta multiplier, so a start-up row on ramps passes with the
        start-up device removed, and a start-up branch that stays on is not seen.

@@ -21,28 +21,32 @@ have been starting while conversions were marked valid. The Ports table now stat
 reset time of 11.4 us after vdd passes 1.7 V, and the stage bench releases reset at exactly that
 time at every corner, from the corner's own supply.
 
-## Output common mode after the preset at the fast corners (open)
+## Output common mode after the preset at the fast corners
 
-The stage bench misses output_cm at ff_hot (58.2 mV) and ff_cold (31.8 mV), at the first
-conversion while ready is high. Its figures at the read instants of run
-`signoff run signoff/lugsca.toml` show the cause. During reset the outputs sit within 17 mV of
-0.9 V. When the preset opens, the output common mode steps to 70 mV at ff_hot (13 mV at tt,
--7 mV at ss_cold) and then falls by about 17% a cycle to a steady 12 to 14 mV.
+The first stage bench missed output_cm at ff_hot (58.2 mV) and ff_cold (31.8 mV), at the first
+conversion while ready is high, in run `signoff run signoff/lugsca.toml`. During reset the
+outputs sat within 17 mV of 0.9 V. When the preset opened, the output common mode stepped to
+70 mV at ff_hot (13 mV at tt, -7 mV at ss_cold) and then fell by about 17% a cycle.
 
-The preset holds cmc at vcmref, but the sinks need cmc about 10.7 mV above vcmref at ff_hot
-(the ota bench's cmc_offset_mv, 2.4 mV at tt). Once the preset opens, cmc can only move through
-the 100 fF sense capacitors, while the gates of the CMFB sinks load it with an estimated
-1.3 pF, so the outputs must move several times the offset. The measured step is 5.6 to 8.5
-times the offset across the corners. Each refresh then removes a fifth of the
-error, the share that a 25 fF refresh capacitor has beside a 100 fF sense capacitor.
+Two causes added up. The preset holds cmc at vcmref, but the sinks needed cmc up to 10.7 mV
+above vcmref (the ota bench's cmc_offset_mv at ff_hot; 2.4 mV at tt). The replica half-branch
+was an eighth of the main one drawn with wider fingers: its tail had one 6 um finger where the
+main tail has 4 um fingers, so the narrow-width effect gave the replica about 4% more input
+current than its share, and the gap grew with the fast, hot corner. Then, once the preset
+opens, cmc can only move through the 100 fF sense capacitors while the CMFB sinks' gates load
+it with about 1.2 pF, so the outputs moved several times the offset: 5.6 to 8.5 times across
+the corners.
 
-The source of the offset is not established yet. The replica's output sits at vcmref (0.62 to
-0.68 V) instead of 0.9 V, and its sink and PMOS-source drains sit 3 to 19 mV away from the
-main branch's, but those gaps are smallest at ff_hot, where the offset is largest, so they do
-not explain it alone. The offset grows by about 4.5 mV from cold to hot at both ss and ff.
-
-No fix is in yet. The row stays in signoff/pending until the offset is traced and either
-removed at the replica or kept from reaching the outputs through the preset.
+The fix takes both. The replica is now a quarter of the half-branch, made of the main devices'
+own fingers (3 of the tail's 24, 2 of the input device's 8, 4 of the source's 16, and cascodes
+and sinks of one finger each), and the sense capacitors are 200 fF with 50 fF refresh
+capacitors, which halves the jump factor and keeps the refresh share at a fifth. The ota bench
+then gives cmc_offset_mv of 2.9 mV at tt and at most 4.9 mV (ff_cold), and the stage bench,
+run alone at each corner (`signoff sim signoff/lugsca.toml stage --corner CORNER`), gives
+output_cm of 9.4 mV at tt, 12.2 mV at ss_cold, 3.1 mV at ss_hot, 16.1 mV at ff_cold and
+13.2 mV at ff_hot, all within the 30 mV limit. The OTA's gain and the loops' phase margins
+moved by less than 1 dB and 2 degrees; settling at ss_hot went from 82.4 to about 90 ns with
+the larger load on the outputs.
 
 ## Offset above the headroom budget (open)
 
