@@ -60,7 +60,7 @@ signoff: all
 	signoff run $(CONFIG)
 
 # every schematic must be the one its device list types out
-check: setup
+check: setup all
 	@for cell in $(LEAVES); do \
 	  python3 xschem/typeout.py xschem/$$cell.cell build/typeout.sch && \
 	  cmp -s build/typeout.sch xschem/$$cell.sch || { echo "xschem/$$cell.sch differs from its .cell"; exit 1; }; \

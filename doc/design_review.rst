@@ -22,7 +22,7 @@ severity, the fix taken and the bench, row or run that covers it.
        0.12 V or less, input pair sized for under 1.5 mV rms offset.
      - stage (function rows) with plus and minus 0.8 V outputs at every corner, and the drops
        printed by ota (source_drop_mv, sink_drop_mv) at every corner. gainerr prints the x8
-       output offset of each mismatch sample, 21.7 mV rms over 30 samples at tt, which misses
+       output offset of each mismatch sample, 21.6 mV rms over 30 samples at tt, which misses
        the 1.5 mV rms input target and stands in signoff/pending. The five mismatch seeds of
        stage at ss_cold are not run yet and stand in signoff/pending.
    * - 2

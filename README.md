@@ -29,32 +29,34 @@ settling are the same in both ranges.
 ## Results
 
 Every figure below is from the schematic, with junction areas and estimated wire loads, at
-tt (1.8 V, 27 C) unless the row says otherwise. They come from the run
-`signoff run signoff/lugsca.toml` of RESULTS_RUN, whose verdict was RESULTS_VERDICT. The CPU
-time is the user time of `signoff sim signoff/lugsca.toml BENCH --corner tt` under
-`/usr/bin/time`, with other runs sharing the machine. At tt the benches take about 61 CPU
-minutes, 50 of them in the 30 gainerr samples, and the whole sign-off about 124.
+tt (1.8 V, 27 C) unless the row says otherwise. They come from the CI run of commit 2132508
+(`.ci/run` in a clean clone, which runs `signoff run signoff/lugsca.toml`), whose verdict was
+SIGNOFF OPEN: every row with a figure is met, and the rows of the parts not built yet are
+open in signoff/pending. The CPU time is the user time of `signoff sim signoff/lugsca.toml
+BENCH --corner tt` under `/usr/bin/time` for the same design; the stage figure was taken with
+four other stage runs sharing the machine. At tt the benches take about GAINERR_TOTAL CPU
+minutes, most of them in the 30 gainerr samples, and the whole CI run took 106 CPU minutes.
 
 | row | limit | tt | worst corner | met | bench | CPU at tt |
 |---|---|---|---|---|---|---|
-| ota_gain | at least 85 dB | 105.0 dB | 100.0 dB (ff_hot) | yes | ota | 2.4 s |
-| x8_pm | at least 60 deg | 88.0 deg | 86.4 deg (ff_hot) | yes | loops | 16.6 s |
-| x2_pm | at least 60 deg | 90.2 deg | 88.2 deg (ff_hot) | yes | loops | (same run) |
-| cm_pm | at least 45 deg | 92.5 deg | 92.5 deg (tt) | yes | loops | (same run) |
+| ota_gain | at least 85 dB | 105.0 dB | 100.0 dB (ff_hot) | yes | ota | 1.3 s |
+| x8_pm | at least 60 deg | 88.3 deg | 86.8 deg (ff_hot) | yes | loops | 7.6 s |
+| x2_pm | at least 60 deg | 90.3 deg | 88.4 deg (ff_hot) | yes | loops | (same run) |
+| cm_pm | at least 45 deg | 89.6 deg | 89.5 deg (ss_cold) | yes | loops | (same run) |
 | boost_n_pm | at least 45 deg | 70.5 deg | 68.9 deg (ss_cold) | yes | loops | (same run) |
-| boost_p_pm | at least 45 deg | 71.1 deg | 70.2 deg (ff_cold) | yes | loops | (same run) |
-| boost_n_cm_pm | at least 45 deg | 58.6 deg | 55.5 deg (ff_hot) | yes | loops | (same run) |
-| boost_p_cm_pm | at least 45 deg | 66.6 deg | 65.3 deg (ff_hot) | yes | loops | (same run) |
-| startup | at most 10 us | 0.037 us | 0.053 us (ss_hot, ramp_us 0) | yes | startup | 11.6 s, three ramps |
+| boost_p_pm | at least 45 deg | 71.3 deg | 70.4 deg (ff_cold) | yes | loops | (same run) |
+| boost_n_cm_pm | at least 45 deg | 58.7 deg | 55.8 deg (ff_hot) | yes | loops | (same run) |
+| boost_p_cm_pm | at least 45 deg | 67.0 deg | 66.0 deg (ff_hot) | yes | loops | (same run) |
+| startup | at most 10 us | 0.037 us | 0.053 us (ss_hot, ramp_us 0) | yes | startup | 7.9 s, three ramps |
 | startup_off | at most 1% | 6.4e-6 % | 7.8e-5 % (ss_hot) | yes | startup | (same runs) |
-| settling | at most 200 ns | 63.1 ns | 82.4 ns (ss_hot) | yes | settle | 120 s |
-| noise, 125 C | at most 120 uV | 107.4 uV | 112.8 uV (ff_cold and ff_hot) | yes | noise | 7.4 s |
-| gain_error_x8 | within 0.5%, 3 sigma of 30 samples | -0.110 % | tt only | yes | gainerr | 99 s a sample |
-| gain_error_x2 | within 0.5%, 3 sigma of 30 samples | -0.123 % | tt only | yes | gainerr | (same runs) |
-| output_cm | within 30 mV | 10.4 mV | 58.2 mV (ff_hot) | no, missed at ff_hot and ff_cold | stage | 509 s |
-| power | at most 5 mW | 1.02 mW | tt only | yes | stage | (same run) |
+| settling | at most 200 ns | 69.1 ns | 90.5 ns (ss_hot) | yes | settle | 40.5 s |
+| noise, 125 C | at most 120 uV | 104.7 uV | 109.9 uV (ff_cold and ff_hot) | yes | noise | 3.7 s |
+| gain_error_x8 | within 0.5%, 3 sigma of 30 samples | -0.103 % | tt only | yes | gainerr | GAINERR_SAMPLE s a sample |
+| gain_error_x2 | within 0.5%, 3 sigma of 30 samples | -0.114 % | tt only | yes | gainerr | (same runs) |
+| output_cm | within 30 mV | 9.4 mV | 16.1 mV (ff_cold) | yes | stage | 466 s |
+| power | at most 5 mW | 1.06 mW | tt only | yes | stage | (same run) |
 | function_typ | at most 0.5% FS | 0.0040 % FS | tt only | yes | stage | (same run) |
-| function | at most 0.5% FS | 0.0040 % FS | 0.0111 % FS (ss_hot) | yes | stage | (same run) |
+| function | at most 0.5% FS | 0.0040 % FS | 0.0106 % FS (ss_hot) | yes | stage | (same run) |
 | model_agreement | at most 0.1% FS | none | none | no, the model is not built | model | not built |
 | sfdr (stretch) | at least 72 dB | none | none | not measured, gates nothing | model | not built |
 | logic_bench | no failures | none | none | no, not built | logic | not built |
@@ -62,32 +64,35 @@ minutes, 50 of them in the 30 gainerr samples, and the whole sign-off about 124.
 | logic_slack | no negative slack | none | none | no, not built | flow | not built |
 | logic_route | no violations | none | none | no, not built | flow | not built |
 
-The gain errors are the 3-sigma figures of 30 mismatch samples at tt, whose extremes run from
--0.110% to +0.096% in x8 and from -0.123% to +0.111% in x2. Noise is estimated from .noise of
-both phases at 125 C and includes kT/C of the sampling and amplifying phases, because ngspice
-has no periodic noise analysis. The settle bench with half its maximum step (`make
-settle-halved`) gives 63.3 ns at tt against 63.1 ns, a change of 0.3 ns.
+The gain errors are mean plus or minus 3 sigma of 30 mismatch samples at tt, from -0.103% to
++0.088% in x8 and from -0.114% to +0.101% in x2; the samples themselves run from -0.068% to
++0.080% in x8 and from -0.076% to +0.058% in x2. Noise is estimated from .noise of both phases
+at 125 C and includes kT/C of the sampling and amplifying phases, because ngspice has no
+periodic noise analysis. The settle bench with half its maximum step (`make settle-halved`)
+gives 69.3 ns at tt against 69.1 ns, a change of 0.2 ns.
 
-The whole CI run (`.ci/run` in a clean clone, 8 cores) took RESULTS_WALL of wall time.
+The whole CI run (`.ci/run` in a clean clone, 8 cores, empty HOME) took 17 minutes of wall
+time.
 
 ## Operating point
 
 The ota bench holds the output common mode at 0.9 V through cmc and prints the drops across the
-PMOS sources and the NMOS sinks, which the boosters set, and the gap between cmc and the CMFB
-reference. Figures are from the schematic, in the run above.
+PMOS sources and the NMOS sinks, which the boosters set, the gap between cmc and the CMFB
+reference, and the input pair's gm. Figures are from the schematic, in the CI run above.
 
-| corner | source drop | sink drop | cmc - vcmref |
-|---|---|---|---|
-| tt | 250 mV | 268 mV | 2.4 mV |
-| ss_cold | 182 mV | 212 mV | -0.8 mV |
-| ss_hot | 281 mV | 310 mV | 3.7 mV |
-| ff_cold | 239 mV | 247 mV | 6.4 mV |
-| ff_hot | 362 mV | 367 mV | 10.7 mV |
+| corner | source drop | sink drop | cmc - vcmref | gm of each input device |
+|---|---|---|---|---|
+| tt | 250 mV | 268 mV | 2.9 mV | 1.91 mS |
+| ss_cold | 182 mV | 212 mV | 2.6 mV | 1.73 mS |
+| ss_hot | 281 mV | 310 mV | 0.9 mV | 1.64 mS |
+| ff_cold | 239 mV | 247 mV | 4.9 mV | 2.25 mS |
+| ff_hot | 362 mV | 367 mV | 3.5 mV | 2.20 mS |
 
 The drops were planned at 0.20 V. They come out near it only at ss_cold, the corner that sets
 the output headroom, and grow to about 0.36 V at ff_hot, where the thresholds are lowest and the
-headroom is widest. The gap between cmc and vcmref is roughly what the output common mode settles to
-above 0.9 V, and it is behind the output_cm misses at the fast corners (doc/failures.md).
+headroom is widest. The gap between cmc and vcmref is what the preset leaves for the CMFB to
+correct when it opens; the first cut's larger gap missed output_cm at the fast corners
+(doc/failures.md). The input pair's gm was planned at 1.6 mS at tt and comes out at 1.9 mS.
 
 ![stage bench at tt](doc/plots/stage_tt.png)
 

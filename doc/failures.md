@@ -44,16 +44,18 @@ capacitors, which halves the jump factor and keeps the refresh share at a fifth.
 then gives cmc_offset_mv of 2.9 mV at tt and at most 4.9 mV (ff_cold), and the stage bench,
 run alone at each corner (`signoff sim signoff/lugsca.toml stage --corner CORNER`), gives
 output_cm of 9.4 mV at tt, 12.2 mV at ss_cold, 3.1 mV at ss_hot, 16.1 mV at ff_cold and
-13.2 mV at ff_hot, all within the 30 mV limit. The OTA's gain and the loops' phase margins
-moved by less than 1 dB and 2 degrees; settling at ss_hot went from 82.4 to about 90 ns with
-the larger load on the outputs.
+13.2 mV at ff_hot, all within the 30 mV limit, and the CI run of commit 2132508 gives the
+same figures. In that run the OTA's gain is unchanged (105.0 dB at tt), cm_pm at tt went from
+92.5 to 89.6 deg, the x8 phase margin from 88.0 to 88.3 deg, and settling, with the larger
+load that the sense capacitors put on the outputs, from 63.1 to 69.1 ns at tt and from 82.4
+to 90.5 ns at ss_hot.
 
 ## Offset above the headroom budget (open)
 
 The output headroom of 80 mV at each end of full scale was budgeted for an input-referred
 offset of 1.5 mV rms. The gainerr bench prints the x8 output offset of each mismatch sample
 (x8_offset_mv, the part that the plus and minus conversions share). Over the 30 samples at tt
-of run `signoff run signoff/lugsca.toml` it is 21.7 mV rms, from -39.4 to +45.7 mV, which is
+of the CI run of commit 2132508 it is 21.6 mV rms, from -39.3 to +45.3 mV, which is
 about 2.2 mV rms at the input through a noise gain of about 10. The figure holds every source
 of offset in the stage, the switches' charge injection among them, and none has been separated
 yet. The function rows are met at every corner without mismatch. The mismatch run of the
