@@ -19,12 +19,15 @@ severity, the fix taken and the bench, row or run that covers it.
        output, drives a PMOS cascode into triode on a +0.8 V conversion.
      - serious
      - Drops of 0.20 V at the PMOS sources and NMOS sinks, cascode saturation voltages of
-       0.12 V or less, input pair sized for under 1.5 mV rms offset.
+       0.12 V or less, input pair sized for under 1.5 mV rms offset: 60 um2 a device, with
+       PMOS sources of 180 um2 so that their share stays under the pair's.
      - stage (function rows) with plus and minus 0.8 V outputs at every corner, and the drops
-       printed by ota (source_drop_mv, sink_drop_mv) at every corner. gainerr prints the x8
-       output offset of each mismatch sample, 21.6 mV rms over 30 samples at tt, which misses
-       the 1.5 mV rms input target and stands in signoff/pending. The five mismatch seeds of
-       stage at ss_cold are not run yet and stand in signoff/pending.
+       printed by ota (source_drop_mv, sink_drop_mv) at every corner. The project's row
+       ota_offset holds the OTA's input-referred offset to 1.5 mV, sigma of 30 samples at
+       tt, from the offset bench, which also prints each device group's share. gainerr prints
+       the stage's x8 output offset of each sample. The first cut missed the budget (failures
+       record). The five mismatch seeds of stage at ss_cold are not run yet and stand in
+       signoff/pending.
    * - 2
      - A switched CMFB leaves the output common mode off by the gap between the sinks' gate
        voltage and the refresh reference, 12 to 25 mV at ss_cold.

@@ -29,49 +29,56 @@ settling are the same in both ranges.
 ## Results
 
 Every figure below is from the schematic, with junction areas and estimated wire loads, at
-tt (1.8 V, 27 C) unless the row says otherwise. They come from the CI run of commit 2132508
+tt (1.8 V, 27 C) unless the row says otherwise. They come from the CI run of commit bc1dee8
 (`.ci/run` in a clean clone, which runs `signoff run signoff/lugsca.toml`), whose verdict was
 SIGNOFF OPEN: every row with a figure is met, and the rows of the parts not built yet are
 open in signoff/pending. The CPU time is the user time of `signoff sim signoff/lugsca.toml
-BENCH --corner tt` under `/usr/bin/time` for the same design; the stage figure was taken with
-four other stage runs sharing the machine. At tt the benches take about GAINERR_TOTAL CPU
-minutes, most of them in the 30 gainerr samples, and the whole CI run took 106 CPU minutes.
+BENCH --corner tt` under `/usr/bin/time` for the same design, taken with the stage and
+gainerr runs sharing the machine. At tt the benches take about 64 CPU minutes, 54 of them in
+the 30 gainerr samples, and the whole CI run took 110 CPU minutes.
 
 | row | limit | tt | worst corner | met | bench | CPU at tt |
 |---|---|---|---|---|---|---|
-| ota_gain | at least 85 dB | 105.0 dB | 100.0 dB (ff_hot) | yes | ota | 1.3 s |
-| x8_pm | at least 60 deg | 88.3 deg | 86.8 deg (ff_hot) | yes | loops | 7.6 s |
-| x2_pm | at least 60 deg | 90.3 deg | 88.4 deg (ff_hot) | yes | loops | (same run) |
-| cm_pm | at least 45 deg | 89.6 deg | 89.5 deg (ss_cold) | yes | loops | (same run) |
-| boost_n_pm | at least 45 deg | 70.5 deg | 68.9 deg (ss_cold) | yes | loops | (same run) |
-| boost_p_pm | at least 45 deg | 71.3 deg | 70.4 deg (ff_cold) | yes | loops | (same run) |
-| boost_n_cm_pm | at least 45 deg | 58.7 deg | 55.8 deg (ff_hot) | yes | loops | (same run) |
-| boost_p_cm_pm | at least 45 deg | 67.0 deg | 66.0 deg (ff_hot) | yes | loops | (same run) |
-| startup | at most 10 us | 0.037 us | 0.053 us (ss_hot, ramp_us 0) | yes | startup | 7.9 s, three ramps |
+| ota_gain | at least 85 dB | 106.7 dB | 102.6 dB (ff_hot) | yes | ota | 1.6 s |
+| x8_pm | at least 60 deg | 87.5 deg | 85.6 deg (ff_hot) | yes | loops | 9.0 s |
+| x2_pm | at least 60 deg | 89.6 deg | 87.3 deg (ff_hot) | yes | loops | (same run) |
+| cm_pm | at least 45 deg | 88.2 deg | 87.2 deg (ss_cold) | yes | loops | (same run) |
+| boost_n_pm | at least 45 deg | 70.9 deg | 69.5 deg (ss_cold) | yes | loops | (same run) |
+| boost_p_pm | at least 45 deg | 66.5 deg | 65.7 deg (ff_cold) | yes | loops | (same run) |
+| boost_n_cm_pm | at least 45 deg | 58.8 deg | 55.8 deg (ff_hot) | yes | loops | (same run) |
+| boost_p_cm_pm | at least 45 deg | 66.1 deg | 64.3 deg (ff_hot) | yes | loops | (same run) |
+| startup | at most 10 us | 0.037 us | 0.053 us (ss_hot, ramp_us 0) | yes | startup | 7.6 s, three ramps |
 | startup_off | at most 1% | 6.4e-6 % | 7.8e-5 % (ss_hot) | yes | startup | (same runs) |
-| settling | at most 200 ns | 69.1 ns | 90.5 ns (ss_hot) | yes | settle | 40.5 s |
-| noise, 125 C | at most 120 uV | 104.7 uV | 109.9 uV (ff_cold and ff_hot) | yes | noise | 3.7 s |
-| gain_error_x8 | within 0.5%, 3 sigma of 30 samples | -0.103 % | tt only | yes | gainerr | GAINERR_SAMPLE s a sample |
-| gain_error_x2 | within 0.5%, 3 sigma of 30 samples | -0.114 % | tt only | yes | gainerr | (same runs) |
-| output_cm | within 30 mV | 9.4 mV | 16.1 mV (ff_cold) | yes | stage | 466 s |
-| power | at most 5 mW | 1.06 mW | tt only | yes | stage | (same run) |
-| function_typ | at most 0.5% FS | 0.0040 % FS | tt only | yes | stage | (same run) |
-| function | at most 0.5% FS | 0.0040 % FS | 0.0106 % FS (ss_hot) | yes | stage | (same run) |
+| settling | at most 200 ns | 61.1 ns | 79.8 ns (ss_hot) | yes | settle | 90.9 s |
+| noise, 125 C | at most 120 uV | 104.4 uV | 109.3 uV (ff_cold and ff_hot) | yes | noise | 4.2 s |
+| gain_error_x8 | within 0.5%, 3 sigma of 30 samples | -0.105 % | tt only | yes | gainerr | 107 s a sample |
+| gain_error_x2 | within 0.5%, 3 sigma of 30 samples | -0.115 % | tt only | yes | gainerr | (same runs) |
+| output_cm | within 30 mV | 8.1 mV | 13.9 mV (ss_cold) | yes | stage | 466 s |
+| power | at most 5 mW | 1.11 mW | tt only | yes | stage | (same run) |
+| function_typ | at most 0.5% FS | 0.0045 % FS | tt only | yes | stage | (same run) |
+| function | at most 0.5% FS | 0.0045 % FS | 0.0108 % FS (ss_hot) | yes | stage | (same run) |
 | model_agreement | at most 0.1% FS | none | none | no, the model is not built | model | not built |
 | sfdr (stretch) | at least 72 dB | none | none | not measured, gates nothing | model | not built |
 | logic_bench | no failures | none | none | no, not built | logic | not built |
 | logic_reset | no unknown outputs | none | none | no, not built | logic | not built |
 | logic_slack | no negative slack | none | none | no, not built | flow | not built |
 | logic_route | no violations | none | none | no, not built | flow | not built |
+| ota_offset (the project's own row) | at most 1.5 mV, sigma of 30 samples | 1.14 mV | tt only | yes | offset | 40 s, 30 samples |
 
-The gain errors are mean plus or minus 3 sigma of 30 mismatch samples at tt, from -0.103% to
-+0.088% in x8 and from -0.114% to +0.101% in x2; the samples themselves run from -0.068% to
-+0.080% in x8 and from -0.076% to +0.058% in x2. Noise is estimated from .noise of both phases
+The gain errors are mean plus or minus 3 sigma of 30 mismatch samples at tt, from -0.105% to
++0.088% in x8 and from -0.115% to +0.100% in x2; the samples themselves run from -0.068% to
++0.079% in x8 and from -0.076% to +0.057% in x2. Noise is estimated from .noise of both phases
 at 125 C and includes kT/C of the sampling and amplifying phases, because ngspice has no
 periodic noise analysis. The settle bench with half its maximum step (`make settle-halved`)
-gives 69.3 ns at tt against 69.1 ns, a change of 0.2 ns.
+gives 61.4 ns at tt against 61.1 ns, a change of 0.2 ns.
 
-The whole CI run (`.ci/run` in a clean clone, 8 cores, empty HOME) took 17 minutes of wall
+ota_offset is the OTA's input-referred DC offset from the offset bench, the budget for which
+the output headroom was sized (doc/design_review.rst, finding 1). Its split over the same 30
+samples is 1.06 mV from the input pair, 0.56 mV from the PMOS sources, 0.17 mV from the sinks
+and 0.39 mV from the boosters, CMFB, bias and replica. The stage's x8 output offset in the
+gainerr samples is 14.9 mV rms, about 1.5 mV at the input with the switches included.
+
+The whole CI run (`.ci/run` in a clean clone, 8 cores, empty HOME) took 18 minutes of wall
 time.
 
 ## Operating point
@@ -82,22 +89,23 @@ reference, and the input pair's gm. Figures are from the schematic, in the CI ru
 
 | corner | source drop | sink drop | cmc - vcmref | gm of each input device |
 |---|---|---|---|---|
-| tt | 250 mV | 268 mV | 2.9 mV | 1.91 mS |
-| ss_cold | 182 mV | 212 mV | 2.6 mV | 1.73 mS |
-| ss_hot | 281 mV | 310 mV | 0.9 mV | 1.64 mS |
-| ff_cold | 239 mV | 247 mV | 4.9 mV | 2.25 mS |
-| ff_hot | 362 mV | 367 mV | 3.5 mV | 2.20 mS |
+| tt | 236 mV | 258 mV | 2.2 mV | 2.30 mS |
+| ss_cold | 169 mV | 202 mV | 2.2 mV | 2.04 mS |
+| ss_hot | 270 mV | 303 mV | 0.5 mV | 1.96 mS |
+| ff_cold | 223 mV | 236 mV | 3.6 mV | 2.69 mS |
+| ff_hot | 350 mV | 359 mV | 2.9 mV | 2.73 mS |
 
 The drops were planned at 0.20 V. They come out near it only at ss_cold, the corner that sets
-the output headroom, and grow to about 0.36 V at ff_hot, where the thresholds are lowest and the
+the output headroom, and grow to about 0.35 V at ff_hot, where the thresholds are lowest and the
 headroom is widest. The gap between cmc and vcmref is what the preset leaves for the CMFB to
 correct when it opens; the first cut's larger gap missed output_cm at the fast corners
-(doc/failures.md). The input pair's gm was planned at 1.6 mS at tt and comes out at 1.9 mS.
+(doc/failures.md). The input pair's gm was planned at 1.6 mS at tt; the pair, widened for the
+offset budget, gives 2.3 mS.
 
 ![stage bench at tt](doc/plots/stage_tt.png)
 
-The plot is the stage bench at tt from the schematic (`make plot`, written by
-scripts/plot_stage.py from the bench's own table). Circles are the gain times the sampled
+The plot is the stage bench at tt from the schematic, in the CI run above (`make plot` draws
+it again, with scripts/plot_stage.py reading the bench's own table). Circles are the gain times the sampled
 input of each judged conversion, at the instant the output is read.
 
 ## Ports

@@ -50,14 +50,34 @@ same figures. In that run the OTA's gain is unchanged (105.0 dB at tt), cm_pm at
 load that the sense capacitors put on the outputs, from 63.1 to 69.1 ns at tt and from 82.4
 to 90.5 ns at ss_hot.
 
-## Offset above the headroom budget (open)
+## Offset above the headroom budget
 
-The output headroom of 80 mV at each end of full scale was budgeted for an input-referred
-offset of 1.5 mV rms. The gainerr bench prints the x8 output offset of each mismatch sample
-(x8_offset_mv, the part that the plus and minus conversions share). Over the 30 samples at tt
-of the CI run of commit 2132508 it is 21.6 mV rms, from -39.3 to +45.3 mV, which is
-about 2.2 mV rms at the input through a noise gain of about 10. The figure holds every source
-of offset in the stage, the switches' charge injection among them, and none has been separated
-yet. The function rows are met at every corner without mismatch. The mismatch run of the
-stage's full-scale conversions at ss_cold, which would show whether the headroom holds, is not
-run yet and stands in signoff/pending.
+The output headroom of 80 mV at each end of full scale was budgeted for an OTA input-referred
+offset of 1.5 mV rms (design review, finding 1). The gainerr bench prints the x8 output offset
+of each mismatch sample (x8_offset_mv, the part that the plus and minus conversions share).
+Over the 30 samples at tt of the CI run of commit 2132508 it was 21.6 mV rms, from -39.3 to
++45.3 mV, about 2.2 mV rms at the input through a noise gain of about 10.
+
+The offset bench (benches/offset.sp) was written to find the share of each device group. It
+servoes the OTA's differential output to zero and removes the threshold mismatch of one
+group at a time. On the same design, `signoff sim signoff/lugsca.toml offset --corner tt
+--samples 30` gave 1.84 mV sigma for the OTA alone: 1.68 mV from the input pair, 0.96 mV
+from the PMOS sources, 0.19 mV from the sinks, under 0.01 mV from the cascodes and 0.45 mV
+from the rest (boosters, CMFB, bias and replica). The pair alone was over the budget: at
+24 um2 a device, the kit's lvt threshold mismatch of 5.456 mV um gives 1.11 mV a device and
+1.57 mV across the pair. The sources run at a low overdrive to keep the 0.20 V drop, so their
+gm is close to the pair's and their threshold mismatch reaches the input almost one to one.
+
+The fix widens the input pair from 48 to 120 um (20 fingers of 6 um, 60 um2 a device) and
+lengthens the PMOS sources from 0.5 to 0.75 um at 240 um (the same W/L, 180 um2), with their
+diode and the replica scaled to match. The offset bench now gives 1.14 mV sigma (pair 1.06,
+sources 0.56, sinks 0.17, rest 0.39 mV), and the project's row ota_offset (at most 1.5 mV,
+sigma of 30 samples at tt) holds it. In the CI run of commit bc1dee8 the stage's x8 output
+offset is 14.9 mV rms over 30 samples (-29.6 to +29.5 mV), about 1.5 mV at the input, the
+switches' charge injection and the capacitors included. The larger pair raised gm from 1.91
+to 2.30 mS at tt and the OTA gain from 105.0 to 106.7 dB. The ota bench's open-loop
+unity-gain frequency fell from 562 to 456 MHz at tt, for a reason not traced yet, while
+settling improved, from 69.1 to 61.1 ns at tt and from 90.5 to 79.8 ns at ss_hot. The worst phase margin of the PMOS booster fell from 70.4 to
+65.7 deg (ff_cold), against a limit of 45. The mismatch run of
+the stage's full-scale conversions at ss_cold, which would show the headroom under
+mismatch, is not run yet and stands in signoff/pending.
