@@ -6,8 +6,10 @@ lugsca closed-loop gain error, plus and minus 0.75 V outputs, one transient for 
 .include spice/lugsca.spice
 
 .param period=500n
-* the bias starts within 0.1 us of the 0.2 us ramp and the preset takes about 0.5 us, so
-* reset is released well before the stage bench's minimum reset time, in mid phase 2
+* reset is released 1.17 us after the 0.2 us ramp ends, in mid phase 2, well before the
+* minimum reset time that the stage bench keeps. The startup bench's slowest start is 0.053 us
+* (ss_hot), and at tt the stage bench's outputs reach their preset common mode within 0.5 us of
+* its ramp; this bench does not check the preset's settling at the other corners.
 .param trel=1.37u
 .param tslot={trel+140n+2*period}
 .param tstop={tslot+2*period+20n}

@@ -130,8 +130,8 @@ range output tells which range each conversion used.
 The minimum reset time is 10 us for the bias to start, which is the startup row's limit, and
 1.4 us for the preset to bring the outputs and the CMFB capacitors to their nominal charge.
 While rst_n is low, clkgen holds p1 on and p2 off and the CMFB is preset. In the stage run at
-tt the output common mode sits at 0.904 V from 0.5 us after the end of the supply ramp until
-release. The stage bench releases reset at exactly the minimum time at every corner, so the
+tt of the CI run above (schematic), the output common mode sits at 0.905 V from 0.5 us after
+the end of the supply ramp until release. The stage bench releases reset at exactly the minimum time at every corner, so the
 function rows cover it.
 
 ## Blocks

@@ -39,11 +39,12 @@ the corners.
 
 The fix takes both. The replica is now a quarter of the half-branch, made of the main devices'
 own fingers (3 of the tail's 24, 2 of the input device's 8, 4 of the source's 16, and cascodes
-and sinks of one finger each), and the sense capacitors are 200 fF with 50 fF refresh
+and sinks of one finger each; the offset fix below keeps this with 5 of 20 and 6 of 24), and
+the sense capacitors are 200 fF with 50 fF refresh
 capacitors, which halves the jump factor and keeps the refresh share at a fifth. The ota bench
 then gives cmc_offset_mv of 2.9 mV at tt and at most 4.9 mV (ff_cold), and the stage bench,
-run alone at each corner (`signoff sim signoff/lugsca.toml stage --corner CORNER`), gives
-output_cm of 9.4 mV at tt, 12.2 mV at ss_cold, 3.1 mV at ss_hot, 16.1 mV at ff_cold and
+run alone at each corner on the design of commit 2132508 (`signoff sim signoff/lugsca.toml
+stage --corner CORNER`), gives output_cm of 9.4 mV at tt, 12.2 mV at ss_cold, 3.1 mV at ss_hot, 16.1 mV at ff_cold and
 13.2 mV at ff_hot, all within the 30 mV limit, and the CI run of commit 2132508 gives the
 same figures. In that run the OTA's gain is unchanged (105.0 dB at tt), cm_pm at tt went from
 92.5 to 89.6 deg, the x8 phase margin from 88.0 to 88.3 deg, and settling, with the larger
@@ -60,7 +61,7 @@ Over the 30 samples at tt of the CI run of commit 2132508 it was 21.6 mV rms, fr
 
 The offset bench (benches/offset.sp) was written to find the share of each device group. It
 servoes the OTA's differential output to zero and removes the threshold mismatch of one
-group at a time. On the same design, `signoff sim signoff/lugsca.toml offset --corner tt
+group at a time. On the design of commit 2132508, `signoff sim signoff/lugsca.toml offset --corner tt
 --samples 30` gave 1.84 mV sigma for the OTA alone: 1.68 mV from the input pair, 0.96 mV
 from the PMOS sources, 0.19 mV from the sinks, under 0.01 mV from the cascodes and 0.45 mV
 from the rest (boosters, CMFB, bias and replica). The pair alone was over the budget: at
