@@ -24,7 +24,7 @@ severity, the fix taken and the bench, row or run that covers it.
      - stage (function rows) with plus and minus 0.8 V outputs at every corner, and the drops
        printed by ota (source_drop_mv, sink_drop_mv) at every corner. The project's row
        ota_offset holds the OTA's input-referred offset to 1.5 mV, sigma of 30 samples at
-       tt, from the offset bench, which also prints each device group's share. gainerr prints
+       every corner, from the offset bench, which also prints each device group's share. gainerr prints
        the stage's x8 output offset of each sample. The first cut missed the budget (failures
        record). The five mismatch seeds of stage at ss_cold are not run yet and stand in
        signoff/pending.
