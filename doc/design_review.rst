@@ -23,9 +23,10 @@ severity, the fix taken and the bench, row or run that covers it.
        PMOS sources of 180 um2 so that their share stays under the pair's.
      - stage (function rows) with plus and minus 0.8 V outputs at every corner, and the drops
        printed by ota (source_drop_mv, sink_drop_mv) at every corner. The project's row
-       ota_offset holds the OTA's input-referred offset to 1.5 mV, sigma of 30 samples at
-       every corner, from the offset bench, which also prints each device group's share. gainerr prints
-       the stage's x8 output offset of each sample. The first cut missed the budget (failures
+       ota_offset holds the OTA's input-referred offset to 1.5 mV, sigma of 30 samples; signoff
+       judges it at tt, and the other corners are a recorded run of the same bench. It comes
+       from the offset bench, which also prints each device group's share. gainerr prints the
+       stage's x8 output offset of each sample. The first cut missed the budget (failures
        record). The five mismatch seeds of stage at ss_cold are not run yet and stand in
        signoff/pending.
    * - 2

@@ -63,7 +63,7 @@ the 30 gainerr samples, and the whole CI run took 110 CPU minutes.
 | logic_reset | no unknown outputs | none | none | no, not built | logic | not built |
 | logic_slack | no negative slack | none | none | no, not built | flow | not built |
 | logic_route | no violations | none | none | no, not built | flow | not built |
-| ota_offset (the project's own row) | at most 1.5 mV, sigma of 30 samples | 1.14 mV | 1.18 mV (ss_cold) | yes | offset | 40 s, 30 samples |
+| ota_offset (the project's own row) | at most 1.5 mV, sigma of 30 samples | 1.14 mV | tt only in CI; 1.18 mV at ss_cold in a recorded run | yes | offset | 40 s, 30 samples |
 
 The gain errors are mean plus or minus 3 sigma of 30 mismatch samples at tt, from -0.105% to
 +0.088% in x8 and from -0.115% to +0.100% in x2; the samples themselves run from -0.068% to
@@ -73,10 +73,10 @@ periodic noise analysis. The settle bench with half its maximum step (`make sett
 gives 61.4 ns at tt against 61.1 ns, a change of 0.2 ns.
 
 ota_offset is the OTA's input-referred DC offset from the offset bench, the budget for which
-the output headroom was sized (doc/design_review.rst, finding 1). It holds at every corner;
-its figures away from tt (1.13 to 1.18 mV, schematic) are from `signoff sim
-signoff/lugsca.toml offset --corner ss_cold,ss_hot,ff_cold,ff_hot --samples 30` on this design,
-run after the CI run above. Its split over the same 30
+the output headroom was sized (doc/design_review.rst, finding 1). signoff judges it at tt only, as it
+does every mismatch row. Its figures away from tt (1.13 to 1.18 mV, schematic) are from
+`signoff sim signoff/lugsca.toml offset --corner ss_cold,ss_hot,ff_cold,ff_hot --samples 30` on
+this design, run after the CI run above and not part of CI. Its split over the same 30
 samples is 1.06 mV from the input pair, 0.56 mV from the PMOS sources, 0.17 mV from the sinks
 and 0.39 mV from the boosters, CMFB, bias and replica. The stage's x8 output offset in the
 gainerr samples is 14.9 mV rms, about 1.5 mV at the input with the switches included.

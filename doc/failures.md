@@ -73,9 +73,9 @@ The fix widens the input pair from 48 to 120 um (20 fingers of 6 um, 60 um2 a de
 lengthens the PMOS sources from 0.5 to 0.75 um at 240 um (the same W/L, 180 um2), with their
 diode and the replica scaled to match. The offset bench now gives 1.14 mV sigma (pair 1.06,
 sources 0.56, sinks 0.17, rest 0.39 mV), and the project's row ota_offset (at most 1.5 mV,
-sigma of 30 samples at every corner; 1.13 to 1.18 mV at the other corners in
-`signoff sim signoff/lugsca.toml offset --corner ss_cold,ss_hot,ff_cold,ff_hot --samples 30`)
-holds it. In the CI run of commit bc1dee8 the stage's x8 output
+sigma of 30 samples, judged at tt) holds it; the same bench gives 1.13 to 1.18 mV at the
+other corners in `signoff sim signoff/lugsca.toml offset --corner ss_cold,ss_hot,ff_cold,ff_hot
+--samples 30`, which CI does not run. In the CI run of commit bc1dee8 the stage's x8 output
 offset is 14.9 mV rms over 30 samples (-29.6 to +29.5 mV), about 1.5 mV at the input, the
 switches' charge injection and the capacitors included. The larger pair raised gm from 1.91
 to 2.30 mS at tt and the OTA gain from 105.0 to 106.7 dB. The ota bench's open-loop
