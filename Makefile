@@ -8,7 +8,7 @@ CORNER ?= tt
 LEAVES := ota_core boost_n boost_p cmfb bias tgate clkgen
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists schematics logic sim settle-halved plot signoff check test clean
+.PHONY: all setup netlists schematics logic sim settle-halved stage-mismatch plot signoff check test clean
 
 all: netlists logic
 
@@ -48,6 +48,11 @@ sim: all
 # settle again with half the maximum step; t_ns must move by less than 2 ns
 settle-halved: all
 	signoff sim $(CONFIG) settle --corner $(CORNER) --at maxstep=0.25e-9 --out build/signoff/settle_halved
+
+# the stage's full-scale conversions with five mismatch seeds at ss_cold, outside CI: the
+# output headroom under offset (swing_error_pct_fs) and the output common mode after reset
+stage-mismatch: all
+	signoff sim $(CONFIG) stage --corner ss_cold --samples 5 --out build/signoff/stage_mismatch
 
 # the stage bench at tt and its waveform
 STAGE_TABLE := build/signoff/plot/spec/stage/tt/stage.dat

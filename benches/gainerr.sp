@@ -53,7 +53,7 @@ cready ready 0 10f
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=10
+option numdgt=15
 run
 wrdata x8.dat v(vdd) v(phi1) v(phi2) v(gain) v(range) v(ready) v(vinp) v(vinn) v(voutp) v(voutn)
 alterparam xeight=0

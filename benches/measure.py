@@ -18,6 +18,8 @@ FULL_SCALE = 1.6
 OUTPUT_CM = 0.9
 READ_BEFORE_FALL = 2e-9
 GAINS = {True: 8.0, False: 2.0}
+# a conversion whose sampled differential input is smaller than this is a 0 V conversion
+ZERO_INPUT = 1e-4
 
 
 class MeasureError(Exception):
@@ -157,10 +159,34 @@ def stage(wave, planned_x8, planned_x2):
         figures["error_pct_fs"] = abs(worst(errors)) / FULL_SCALE * 100
         figures["vocm_err_mv"] = worst([c["vocm"] - OUTPUT_CM for c in kept]) * 1000
         figures["power_mw"] = power(wave, kept[0]["start"], kept[-1]["start"]) * 1000
+        figures.update(swing(kept))
     if problems:
         figures["error_pct_fs"] = 100.0
         figures.setdefault("vocm_err_mv", 1000.0)
     return figures, problems
+
+
+def swing(kept):
+    """Each range's output offset, from its 0 V conversions, and the worst error left after it.
+
+    The error left is what gain and output swing add beyond the offset, as a share of full
+    scale: the figure that shows whether a full-scale output stays clear of the cascodes'
+    headroom.  A range without a 0 V conversion gives no offset, and the error left is then
+    100% rather than absent.
+    """
+    figures, offsets = {}, {}
+    for gain, name in ((8.0, "offset_x8_mv"), (2.0, "offset_x2_mv")):
+        zeros = [c["vout"] - c["ideal"] for c in kept
+                 if c["gain"] == gain and abs(c["vin"]) < ZERO_INPUT]
+        if zeros:
+            offsets[gain] = sum(zeros) / len(zeros)
+            figures[name] = offsets[gain] * 1000
+    if set(offsets) != {c["gain"] for c in kept}:
+        figures["swing_error_pct_fs"] = 100.0
+    else:
+        left = [c["vout"] - c["ideal"] - offsets[c["gain"]] for c in kept]
+        figures["swing_error_pct_fs"] = abs(worst(left)) / FULL_SCALE * 100
+    return figures
 
 
 def power(wave, start, stop):

@@ -52,6 +52,10 @@ lservo servo cmc 1e12
 op
 let offset_mv = -1000*(v(vinp_mid)-v(vinn_src))
 echo "offset_mv = $&offset_mv"
+* the gap between the control voltage that the sinks need and the replica's reference, which the
+* CMFB leaves at the output common mode and which the preset cannot see
+let cmc_offset_mv = 1000*(v(cmc) - v(xdut.vcmref))
+echo "cmc_offset_mv = $&cmc_offset_mv"
 set left = $&offset_mv
 
 * input pair

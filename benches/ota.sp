@@ -56,6 +56,17 @@ let gain_db = gain_lf
 echo "gain_db = $&gain_db"
 let ugf_mhz = ugf/1e6
 echo "ugf_mhz = $&ugf_mhz"
+* the outputs carry only their own parasitics here, so the 0 dB crossing lies past the
+* non-dominant poles and ugf_mhz follows them, not gm; the dominant pole's gain-bandwidth, gm
+* over the output capacitance, is the gain at 1 MHz times 1 MHz, and the phase at the crossing
+* is printed unwrapped
+meas ac gain_1mhz find vdb(adm) at=1e6
+let gbw_mhz = 10^(gain_1mhz/20)
+echo "gbw_mhz = $&gbw_mhz"
+let phase_adm = cph(adm)
+meas ac phase_ugf find phase_adm when vdb(adm)=0
+let phase_ugf_deg = 180/pi*phase_ugf
+echo "phase_ugf_deg = $&phase_ugf_deg"
 .endc
 
 .end

@@ -64,7 +64,7 @@ cready ready 0 10f
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+option numdgt=15
 run
 let isupply = -i(vsup)
 wrdata stage.dat v(vdd) v(phi1) v(phi2) v(gain) v(range) v(ready) v(vinp) v(vinn) v(voutp) v(voutn) isupply

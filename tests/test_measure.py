@@ -103,6 +103,34 @@ def test_stage_worst_common_mode_in_both_orders():
         assert figures["vocm_err_mv"] == pytest.approx(-12.0, rel=1e-3)
 
 
+def test_stage_offsets_and_swing_error_in_both_orders():
+    # 3 mV of x8 offset and -2 mV of x2 offset on every conversion, and beyond them
+    # deviations of 1.6 and 0.8 mV, placed both ways round between the ranges; the pin
+    # falls in the fifth slot, so the first four judged conversions are x8
+    for x8_dev, x2_dev in ((-0.0016, 0.0008), (0.0008, -0.0016)):
+        plan = [(0.0, 1, 0.0), (0.0, 1, 0.0),
+                (0.0, 1, 0.003), (0.05, 1, 0.003), (-0.05, 0, 0.003 + x8_dev),
+                (0.0, 0, 0.003), (0.0, 0, -0.002), (0.2, 0, -0.002 + x2_dev)]
+        figures, problems = measure.stage(make_wave(plan), planned_x8=4, planned_x2=2)
+        assert problems == []
+        assert figures["offset_x8_mv"] == pytest.approx(3.0, rel=1e-3)
+        assert figures["offset_x2_mv"] == pytest.approx(-2.0, rel=1e-3)
+        # 1.6 mV of 1.6 V
+        assert figures["swing_error_pct_fs"] == pytest.approx(0.1, rel=1e-3)
+        # the offset stays in the whole error: 3 mV at worst in the first order, and
+        # 3.8 mV (3 plus 0.8) in the second
+        assert figures["error_pct_fs"] == pytest.approx(
+            (3.0 if x8_dev < 0 else 3.8) / 1.6 / 10, rel=1e-3)
+
+
+def test_stage_swing_error_fails_without_a_zero_conversion():
+    # STAGE_PLAN has no 0 V conversion in x2
+    figures, problems = measure.stage(make_wave(STAGE_PLAN), planned_x8=4, planned_x2=2)
+    assert problems == []
+    assert "offset_x2_mv" not in figures
+    assert figures["swing_error_pct_fs"] == 100.0
+
+
 def test_stage_fails_when_range_ignores_the_pin():
     wave = make_wave(STAGE_PLAN, range_of=lambda slot: 0)
     figures, problems = measure.stage(wave, planned_x8=4, planned_x2=2)

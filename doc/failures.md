@@ -79,8 +79,17 @@ other corners in `signoff sim signoff/lugsca.toml offset --corner ss_cold,ss_hot
 offset is 14.9 mV rms over 30 samples (-29.6 to +29.5 mV), about 1.5 mV at the input, the
 switches' charge injection and the capacitors included. The larger pair raised gm from 1.91
 to 2.30 mS at tt and the OTA gain from 105.0 to 106.7 dB. The ota bench's open-loop
-unity-gain frequency fell from 562 to 456 MHz at tt, for a reason not traced yet, while
-settling improved, from 69.1 to 61.1 ns at tt and from 90.5 to 79.8 ns at ss_hot. The worst phase margin of the PMOS booster fell from 70.4 to
+unity-gain frequency fell from 562 to 456 MHz at tt while settling improved, from 69.1 to
+61.1 ns at tt and from 90.5 to 79.8 ns at ss_hot. The ota bench loads the outputs with their
+own parasitics only, so its 0 dB crossing lies past the non-dominant poles: the ota bench at tt
+(`signoff sim signoff/lugsca.toml ota --corner tt`), which now also prints gbw_mhz, the gain at
+1 MHz times 1 MHz, and the unwrapped phase at the crossing, gives a dominant-pole
+gain-bandwidth that rose with gm, from 982 to 1184 MHz, and a phase at the crossing that moved
+from -172 to -196 deg, on the designs of commits 2132508 and bc1dee8. The non-dominant poles
+moved lower; the wider pair's drains and the longer sources load the folding nodes, which is
+the likely cause, not separated by a run. With 1 pF on each output, in a copy of the same deck
+run by hand, the crossing is 216 MHz before and 218 MHz after. The stage's loops run with a
+feedback factor near 0.1, where loops gives x8_pm of 87.5 deg at tt. The worst phase margin of the PMOS booster fell from 70.4 to
 65.7 deg (ff_cold), against a limit of 45. The mismatch run of
 the stage's full-scale conversions at ss_cold, which would show the headroom under
 mismatch, is not run yet and stands in signoff/pending.
