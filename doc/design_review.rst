@@ -27,19 +27,24 @@ severity, the fix taken and the bench, row or run that covers it.
        judges it at tt, and the other corners are a recorded run of the same bench. It comes
        from the offset bench, which also prints each device group's share. gainerr prints the
        stage's x8 output offset of each sample. The first cut missed the budget (failures
-       record). The five mismatch seeds of stage at ss_cold are not run yet and stand in
-       signoff/pending.
+       record). The five mismatch seeds of stage at ss_cold (``make stage-mismatch``, outside
+       CI) print the error that each conversion adds beyond its range's offset
+       (swing_error_pct_fs); their figures are recorded in the README.
    * - 2
      - A switched CMFB leaves the output common mode off by the gap between the sinks' gate
        voltage and the refresh reference, 12 to 25 mV at ss_cold.
      - serious
      - The reference comes from a replica half-branch with the same drops and the same fixed
-       and CMFB split. The replica sits in ota_core beside the branch it copies, built of the
-       main devices' own fingers so that the narrow-width effect matches, and the sense
-       capacitors are large beside the sinks' gate load on cmc.
+       and CMFB split. The replica sits in ota_core beside the branch it copies and is a full
+       copy of one half-branch, device for device, so that its narrow-width effect and its
+       mismatch are those of the main branch. The sense capacitors are large beside the CMFB
+       sinks' gate load on cmc, and the refresh capacitors equal them.
      - output_cm at every corner, and the gap between cmc and vcmref printed by ota
-       (cmc_offset_mv) at every corner. The first cut missed output_cm at the fast corners;
-       the failures record gives the cause and the fix.
+       (cmc_offset_mv) at every corner and by the offset bench under mismatch. The output
+       common mode of the five mismatch seeds of stage at ss_cold (``make stage-mismatch``,
+       outside CI) is recorded in the README. The first cut missed output_cm at the fast
+       corners, and the quarter-size replica missed it in one of the five seeds; the failures
+       record gives the causes and the fixes.
    * - 3
      - A supply ramp alone starts a beta multiplier, so a start-up row on ramps passes with the
        start-up device removed, and a start-up branch that stays on is not seen.
@@ -99,7 +104,9 @@ severity, the fix taken and the bench, row or run that covers it.
      - At the fast corners, smaller units, flicker noise of the sinks and the bottom-plate short
        bring the noise to about 110 uV.
      - minor
-     - Budget at ff_hot, sinks of L = 2 um, bottom-plate short under 700 ohm.
+     - Budget at ff_hot, fixed sink halves of L = 2 um, bottom-plate short under 700 ohm. The
+       CMFB halves are L = 1 um to lighten cmc (failures record), which left the noise bench
+       at 125 C within 0.1 uV of its figure before.
      - noise at every corner, with the two phases' contributions printed.
    * - 12
      - Capacitance from a summing node to its own output adds to Cf at 0.4% of gain per fF.

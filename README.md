@@ -29,81 +29,115 @@ settling are the same in both ranges.
 ## Results
 
 Every figure below is from the schematic, with junction areas and estimated wire loads, at
-tt (1.8 V, 27 C) unless the row says otherwise. They come from the CI run of commit bc1dee8
+tt (1.8 V, 27 C) unless the row says otherwise. They come from the CI run of commit 19e8309
 (`.ci/run` in a clean clone, which runs `signoff run signoff/lugsca.toml`), whose verdict was
 SIGNOFF OPEN: every row with a figure is met, and the rows of the parts not built yet are
 open in signoff/pending. The CPU time is the user time of `signoff sim signoff/lugsca.toml
-BENCH --corner tt` under `/usr/bin/time` for the same design, taken with the stage and
-gainerr runs sharing the machine. At tt the benches take about 64 CPU minutes, 54 of them in
-the 30 gainerr samples, and the whole CI run took 110 CPU minutes.
+BENCH --corner tt` under `/usr/bin/time` for the same design: ota, loops, startup, noise and
+offset each alone on the machine, then stage, settle and gainerr (on 6 cores) side by side. At tt the benches take about 62 CPU
+minutes, 51 of them in the 31 gainerr runs (nominal and 30 samples).
 
 | row | limit | tt | worst corner | met | bench | CPU at tt |
 |---|---|---|---|---|---|---|
-| ota_gain | at least 85 dB | 106.7 dB | 102.6 dB (ff_hot) | yes | ota | 1.6 s |
-| x8_pm | at least 60 deg | 87.5 deg | 85.6 deg (ff_hot) | yes | loops | 9.0 s |
-| x2_pm | at least 60 deg | 89.6 deg | 87.3 deg (ff_hot) | yes | loops | (same run) |
-| cm_pm | at least 45 deg | 88.2 deg | 87.2 deg (ss_cold) | yes | loops | (same run) |
-| boost_n_pm | at least 45 deg | 70.9 deg | 69.5 deg (ss_cold) | yes | loops | (same run) |
-| boost_p_pm | at least 45 deg | 66.5 deg | 65.7 deg (ff_cold) | yes | loops | (same run) |
-| boost_n_cm_pm | at least 45 deg | 58.8 deg | 55.8 deg (ff_hot) | yes | loops | (same run) |
-| boost_p_cm_pm | at least 45 deg | 66.1 deg | 64.3 deg (ff_hot) | yes | loops | (same run) |
-| startup | at most 10 us | 0.037 us | 0.053 us (ss_hot, ramp_us 0) | yes | startup | 7.6 s, three ramps |
+| ota_gain | at least 85 dB | 106.6 dB | 102.5 dB (ff_hot) | yes | ota | 2.0 s |
+| x8_pm | at least 60 deg | 89.6 deg | 87.4 deg (ff_hot) | yes | loops | 8.7 s |
+| x2_pm | at least 60 deg | 91.5 deg | 89.0 deg (ff_hot) | yes | loops | (same run) |
+| cm_pm | at least 45 deg | 83.0 deg | 82.3 deg (ss_cold) | yes | loops | (same run) |
+| boost_n_pm | at least 45 deg | 72.8 deg | 71.9 deg (ss_cold) | yes | loops | (same run) |
+| boost_p_pm | at least 45 deg | 66.7 deg | 65.9 deg (ff_cold) | yes | loops | (same run) |
+| boost_n_cm_pm | at least 45 deg | 60.6 deg | 57.7 deg (ff_hot) | yes | loops | (same run) |
+| boost_p_cm_pm | at least 45 deg | 65.8 deg | 64.5 deg (ff_hot) | yes | loops | (same run) |
+| startup | at most 10 us | 0.037 us | 0.053 us (ss_hot, ramp_us 0) | yes | startup | 9.7 s, three ramps |
 | startup_off | at most 1% | 6.4e-6 % | 7.8e-5 % (ss_hot) | yes | startup | (same runs) |
-| settling | at most 200 ns | 61.1 ns | 79.8 ns (ss_hot) | yes | settle | 90.9 s |
-| noise, 125 C | at most 120 uV | 104.4 uV | 109.3 uV (ff_cold and ff_hot) | yes | noise | 4.2 s |
-| gain_error_x8 | within 0.5%, 3 sigma of 30 samples | -0.105 % | tt only | yes | gainerr | 107 s a sample |
+| settling | at most 200 ns | 70.6 ns | 94.4 ns (ss_hot) | yes | settle | 82 s |
+| noise, 125 C | at most 120 uV | 102.5 uV | 106.9 uV (ff_cold and ff_hot) | yes | noise | 4.6 s |
+| gain_error_x8 | within 0.5%, 3 sigma of 30 samples | -0.105 % | tt only | yes | gainerr | 99 s a run, 31 runs |
 | gain_error_x2 | within 0.5%, 3 sigma of 30 samples | -0.115 % | tt only | yes | gainerr | (same runs) |
-| output_cm | within 30 mV | 8.1 mV | 13.9 mV (ss_cold) | yes | stage | 466 s |
-| power | at most 5 mW | 1.11 mW | tt only | yes | stage | (same run) |
+| output_cm | within 30 mV | 4.0 mV | 10.2 mV (ss_cold) | yes | stage | 488 s |
+| power | at most 5 mW | 1.37 mW | tt only | yes | stage | (same run) |
 | function_typ | at most 0.5% FS | 0.0045 % FS | tt only | yes | stage | (same run) |
-| function | at most 0.5% FS | 0.0045 % FS | 0.0108 % FS (ss_hot) | yes | stage | (same run) |
+| function | at most 0.5% FS | 0.0045 % FS | 0.0110 % FS (ss_hot) | yes | stage | (same run) |
 | model_agreement | at most 0.1% FS | none | none | no, the model is not built | model | not built |
 | sfdr (stretch) | at least 72 dB | none | none | not measured, gates nothing | model | not built |
 | logic_bench | no failures | none | none | no, not built | logic | not built |
 | logic_reset | no unknown outputs | none | none | no, not built | logic | not built |
 | logic_slack | no negative slack | none | none | no, not built | flow | not built |
 | logic_route | no violations | none | none | no, not built | flow | not built |
-| ota_offset (the project's own row) | at most 1.5 mV, sigma of 30 samples | 1.14 mV | tt only in CI; 1.18 mV at ss_cold in a recorded run | yes | offset | 40 s, 30 samples |
+| ota_offset (the project's own row) | at most 1.5 mV, sigma of 30 samples | 1.13 mV | tt only in CI; 1.17 mV (ss_cold) in a recorded run | yes | offset | 51 s, 30 samples |
 
 The gain errors are mean plus or minus 3 sigma of 30 mismatch samples at tt, from -0.105% to
 +0.088% in x8 and from -0.115% to +0.100% in x2; the samples themselves run from -0.068% to
 +0.079% in x8 and from -0.076% to +0.057% in x2. Noise is estimated from .noise of both phases
 at 125 C and includes kT/C of the sampling and amplifying phases, because ngspice has no
-periodic noise analysis. The settle bench with half its maximum step (`make settle-halved`)
-gives 61.4 ns at tt against 61.1 ns, a change of 0.2 ns.
+periodic noise analysis. The settle bench with half its maximum step (`make settle-halved`, on
+the same design) gives 70.59 ns at tt against 70.60 ns.
 
 ota_offset is the OTA's input-referred DC offset from the offset bench, the budget for which
-the output headroom was sized (doc/design_review.rst, finding 1). signoff judges it at tt only, as it
-does every mismatch row. Its figures away from tt (1.13 to 1.18 mV, schematic) are from
+the output headroom was sized (doc/design_review.rst, finding 1). signoff judges it at tt only,
+as it does every mismatch row. Its figures away from tt (1.14 to 1.17 mV, schematic) are from
 `signoff sim signoff/lugsca.toml offset --corner ss_cold,ss_hot,ff_cold,ff_hot --samples 30` on
-this design, run after the CI run above and not part of CI. Its split over the same 30
-samples is 1.06 mV from the input pair, 0.56 mV from the PMOS sources, 0.17 mV from the sinks
-and 0.39 mV from the boosters, CMFB, bias and replica. The stage's x8 output offset in the
-gainerr samples is 14.9 mV rms, about 1.5 mV at the input with the switches included.
+this design, run after the CI run above and not part of CI. Its split over the 30
+samples at tt of the CI run is 1.06 mV from the input pair, 0.56 mV from the PMOS sources,
+0.26 mV from the sinks and 0.39 mV from the boosters, CMFB, bias and replica. The same bench
+prints the gap between cmc and the replica's reference under mismatch (cmc_offset_mv), which
+the CMFB leaves at the output common mode: 3.2 mV sigma at tt.
 
-The whole CI run (`.ci/run` in a clean clone, 8 cores, empty HOME) took 18 minutes of wall
-time.
+## Offset and mismatch at ss_cold
+
+The stage is not autozeroed and its offset is not trimmed. In the gainerr samples of the CI
+run, the x8 output offset is 15.3 mV rms over 30 samples at tt (-31.5 to +28.3 mV), about
+1.5 mV at the input with the switches' charge injection included; the gain errors above
+exclude it, as the plus and minus conversions cancel it. It must be removed above this IP,
+for example by the SAR's offset calibration.
+
+`make stage-mismatch` runs the stage bench with five mismatch seeds at ss_cold, outside CI
+(schematic, commit 19e8309):
+
+| seed | output offset, x8 | output offset, x2 | error beyond the offset | output common mode, worst | power |
+|---|---|---|---|---|---|
+| nominal | +0.0 mV | -0.0 mV | 0.0053 % FS | +10.2 mV | 0.94 mW |
+| 1 | -3.8 mV | -3.8 mV | 0.0140 % FS | +7.3 mV | 1.07 mW |
+| 2 | +21.5 mV | +21.6 mV | 0.0200 % FS | +8.0 mV | 1.05 mW |
+| 3 | +5.1 mV | +5.2 mV | 0.0185 % FS | +4.7 mV | 0.68 mW |
+| 4 | +23.9 mV | +23.9 mV | 0.0136 % FS | +6.0 mV | 0.89 mW |
+| 5 | -16.5 mV | -16.5 mV | 0.0237 % FS | -3.9 mV | 0.75 mW |
+
+The error beyond each range's own offset (swing_error_pct_fs) stays under 0.024% FS in every
+seed, so the full-scale conversions keep clear of the cascodes' triode edge at ss_cold under
+mismatch (design review, finding 1). The whole error, offset included, reaches 1.50% FS in the
+seed with 23.9 mV of offset. The output common mode, at its worst conversion of each run, stays within 10.2 mV of 0.9 V,
+the nominal run's figure; the design before the fix recorded in doc/failures.md reached
+-31.7 mV in one of the same five seeds. The supply
+power moves with the beta multiplier's own mismatch, from 0.68 to 1.07 mW against 0.94 mW
+nominal.
+
+The whole CI run (`.ci/run` in a clean clone, 8 cores, empty HOME) took 16 minutes of wall
+time and 94 CPU minutes.
 
 ## Operating point
 
 The ota bench holds the output common mode at 0.9 V through cmc and prints the drops across the
 PMOS sources and the NMOS sinks, which the boosters set, the gap between cmc and the CMFB
-reference, and the input pair's gm. Figures are from the schematic, in the CI run above.
+reference, the input pair's gm and the dominant pole's gain-bandwidth (the gain at 1 MHz times
+1 MHz, with only the outputs' own parasitics and the CMFB capacitors as load). Figures are from
+the schematic, in the CI run above.
 
-| corner | source drop | sink drop | cmc - vcmref | gm of each input device |
-|---|---|---|---|---|
-| tt | 236 mV | 258 mV | 2.2 mV | 2.30 mS |
-| ss_cold | 169 mV | 202 mV | 2.2 mV | 2.04 mS |
-| ss_hot | 270 mV | 303 mV | 0.5 mV | 1.96 mS |
-| ff_cold | 223 mV | 236 mV | 3.6 mV | 2.69 mS |
-| ff_hot | 350 mV | 359 mV | 2.9 mV | 2.73 mS |
+| corner | source drop | sink drop | cmc - vcmref | gm of each input device | gain-bandwidth, unloaded |
+|---|---|---|---|---|---|
+| tt | 236 mV | 258 mV | 2.5 mV | 2.30 mS | 791 MHz |
+| ss_cold | 169 mV | 202 mV | 3.9 mV | 2.04 mS | 626 MHz |
+| ss_hot | 270 mV | 303 mV | 1.9 mV | 1.96 mS | 596 MHz |
+| ff_cold | 223 mV | 236 mV | 2.7 mV | 2.69 mS | 1052 MHz |
+| ff_hot | 350 mV | 359 mV | 1.9 mV | 2.73 mS | 1050 MHz |
 
 The drops were planned at 0.20 V. They come out near it only at ss_cold, the corner that sets
 the output headroom, and grow to about 0.35 V at ff_hot, where the thresholds are lowest and the
 headroom is widest. The gap between cmc and vcmref is what the preset leaves for the CMFB to
-correct when it opens; the first cut's larger gap missed output_cm at the fast corners
+correct when it opens; the first cut's larger gap missed output_cm at the fast corners, and
+under mismatch the quarter-size replica's gap missed it in one of five seeds at ss_cold
 (doc/failures.md). The input pair's gm was planned at 1.6 mS at tt; the pair, widened for the
-offset budget, gives 2.3 mS.
+offset budget, gives 2.3 mS. The ota bench's 0 dB crossing without load (ugf_mhz, 464 MHz at
+tt) lies past the non-dominant poles, and follows them rather than gm.
 
 ![stage bench at tt](doc/plots/stage_tt.png)
 
@@ -176,14 +210,15 @@ every configuration in signoff/:
     make test
 
 Both commands install the Python packages in requirements.txt first. `make sim BENCH=loops
-CORNER=ss_cold` runs one bench at one corner. CI runs `.ci/run`, which calls `make test`.
+CORNER=ss_cold` runs one bench at one corner. Two longer runs stay outside CI and their
+results are recorded above: `make settle-halved` (settle with half its maximum step) and
+`make stage-mismatch` (the stage with five mismatch seeds at ss_cold). CI runs `.ci/run`, which calls `make test`.
 
 ## Open items
 
 signoff/pending lists every row not met and every part of the specification not built yet,
 each with its reason, and CI prints it. The ota layout, the real-number model, the logic's
-bench, reset test and flow, the mismatch run of the stage at ss_cold and the crossings outside
-CI are not built yet.
+bench, reset test and flow, and the crossings outside CI are not built yet.
 
 ## Documents
 

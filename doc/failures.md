@@ -39,7 +39,8 @@ the corners.
 
 The fix takes both. The replica is now a quarter of the half-branch, made of the main devices'
 own fingers (3 of the tail's 24, 2 of the input device's 8, 4 of the source's 16, and cascodes
-and sinks of one finger each; the offset fix below keeps this with 5 of 20 and 6 of 24), and
+and sinks of one finger each; the offset fix below keeps this with 5 of 20 and 6 of 24, and the
+mismatch entry at the end makes the replica a full copy), and
 the sense capacitors are 200 fF with 50 fF refresh
 capacitors, which halves the jump factor and keeps the refresh share at a fifth. The ota bench
 then gives cmc_offset_mv of 2.9 mV at tt and at most 4.9 mV (ff_cold), and the stage bench,
@@ -85,11 +86,65 @@ own parasitics only, so its 0 dB crossing lies past the non-dominant poles: the 
 (`signoff sim signoff/lugsca.toml ota --corner tt`), which now also prints gbw_mhz, the gain at
 1 MHz times 1 MHz, and the unwrapped phase at the crossing, gives a dominant-pole
 gain-bandwidth that rose with gm, from 982 to 1184 MHz, and a phase at the crossing that moved
-from -172 to -196 deg, on the designs of commits 2132508 and bc1dee8. The non-dominant poles
+from -172 to -196 deg, on the designs of commits 2132508 and bc1dee8 (the design of commit
+19e8309, whose larger refresh capacitors load the outputs in that bench, gives 791 MHz). The non-dominant poles
 moved lower; the wider pair's drains and the longer sources load the folding nodes, which is
 the likely cause, not separated by a run. With 1 pF on each output, in a copy of the same deck
 run by hand, the crossing is 216 MHz before and 218 MHz after. The stage's loops run with a
 feedback factor near 0.1, where loops gives x8_pm of 87.5 deg at tt. The worst phase margin of the PMOS booster fell from 70.4 to
-65.7 deg (ff_cold), against a limit of 45. The mismatch run of
-the stage's full-scale conversions at ss_cold, which would show the headroom under
-mismatch, is not run yet and stands in signoff/pending.
+65.7 deg (ff_cold), against a limit of 45. The mismatch run of the stage's full-scale
+conversions at ss_cold, which shows the headroom under mismatch, is the next entry.
+
+## Output common mode after reset under mismatch at ss_cold
+
+The five-seed mismatch run of the stage at ss_cold (`signoff sim signoff/lugsca.toml stage
+--corner ss_cold --samples 5`, now `make stage-mismatch`), on the design of commit b24dcc3,
+missed output_cm's 30 mV in one seed of five: -31.7 mV at the first conversion while ready is
+high, falling to -8.7 mV over the next eight. The nominal run gives 13.9 mV there. The same
+run showed that the headroom of the design review's finding 1 holds: the stage's tables, read
+again by the measure of commit 19e8309, give a worst error beyond each range's own offset
+(swing_error_pct_fs) of 0.014 to 0.023% FS over the seeds, so no full-scale output reached the
+cascodes' triode edge. The whole error reached 1.44% FS, nearly all of it the stage's output
+offset, which is the same in both ranges (22.6 mV in x8 and 22.7 mV in x2 in the worst seed).
+The supply power ran from 0.56 to 0.87 mW over the seeds, against 0.77 mW nominal: the beta
+multiplier's reference moves with its own devices' mismatch.
+
+The cause is the gap between the control voltage that the main branch's sinks need and the
+replica's reference vcmref, to which the preset holds cmc. It is 2.2 mV at tt without
+mismatch, but the offset bench, which now prints it as cmc_offset_mv, gives it 4.6 mV sigma
+at tt and 6.3 mV at ss_cold over 30 samples. In a copy of the offset deck run by hand at tt,
+removing the threshold mismatch of the main branch's input pair, sources, sinks and cascodes
+left that sigma at 4.6 mV, so it came from the quarter-size replica, the boosters and the bias. When the preset opens, cmc moves only
+through the 200 fF sense capacitors against about 1.2 pF of CMFB sink gates, so the outputs
+move several times the gap, and the 50 fF refresh capacitors took the error back by about 15%
+a cycle.
+
+The fix has three parts, each tried with the same five seeds at ss_cold:
+
+- Refresh capacitors of 200 fF, equal to the sense capacitors, so that each refresh takes back
+  about half the error: worst seed -16.5 mV, nominal 6.8 mV.
+- The replica is a full copy of one half-branch, device for device, where it was a quarter:
+  the offset bench's gap falls to 3.1 mV sigma at tt and 4.6 mV at ss_cold. The seeds then
+  gave -6.2 to +10.2 mV and nominal 10.6 mV; one seed's table could not be read (next entry).
+- The CMFB halves of the sinks, and the replica's, keep their W/L on a quarter of the gate
+  area (W = 20 um, L = 1 um, from 40 and 2 um), so cmc carries about 0.3 pF of gates and the
+  jump is smaller: the seeds give -3.9 to +8.0 mV and nominal 10.2 mV.
+
+These runs are the schematic, outside CI, on the working tree before commit 19e8309 and, for
+the last, on that commit's design. Against the CI run of commit bc1dee8, the CI run of commit 19e8309 gives settling of
+70.6 ns at tt and 94.4 ns at ss_hot, from 61.1 and 79.8 ns, as the refresh capacitors load the
+outputs in phase 2; power of 1.37 mW at tt, from 1.11 mW, the replica's added 150 uA; cm_pm of
+82.3 deg at its worst, from 87.2 deg; and output_cm of 4.0 mV at tt and 10.2 mV at ss_cold,
+from 8.1 and 13.9 mV. The
+offset bench gives the gap 3.2 mV sigma at tt and 5.1 mV at ss_cold, and ota_offset 1.13 mV
+at tt; the CMFB halves at L = 1 um leave the noise bench at 102.5 uV at tt (125 C), from 102.6
+uV before the sinks changed. The sinks' fixed halves stay at L = 2 um (design review, finding 11).
+
+## A stage table with a repeated time point
+
+In the second step above, seed 2's stage run ended normally but benches/measure.py stopped
+on its table: "time does not increase". The deck wrote the table at 9 significant digits, and
+two time points within 10 fs of each other at a clock edge both printed as
+1.486000000e-05. The measure rejects such a table rather than guess, so the seed had no
+figure. The stage, settle and gainerr decks now write their tables at 15 digits. CI had not
+met the case; the measure still fails on a time that does not increase.
