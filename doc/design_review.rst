@@ -36,8 +36,8 @@ severity, the fix taken and the bench, row or run that covers it.
      - serious
      - The reference comes from a replica half-branch with the same drops and the same fixed
        and CMFB split. The replica sits in ota_core beside the branch it copies and is a full
-       copy of one half-branch, device for device, so that its narrow-width effect and its
-       mismatch are those of the main branch. The sense capacitors are large beside the CMFB
+       copy of one half-branch, device for device, so that its narrow-width effect is the main
+       branch's and its mismatch that of one half-branch. The sense capacitors are large beside the CMFB
        sinks' gate load on cmc, and the refresh capacitors equal them.
      - output_cm at every corner, and the gap between cmc and vcmref printed by ota
        (cmc_offset_mv) at every corner and by the offset bench under mismatch. The output

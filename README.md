@@ -103,16 +103,16 @@ for example by the SAR's offset calibration.
 | 5 | -16.5 mV | -16.5 mV | 0.0237 % FS | -3.9 mV | 0.75 mW |
 
 The error beyond each range's own offset (swing_error_pct_fs) stays under 0.024% FS in every
-seed, so the full-scale conversions keep clear of the cascodes' triode edge at ss_cold under
-mismatch (design review, finding 1). The whole error, offset included, reaches 1.50% FS in the
+seed, so the full-scale conversions show no sign of a cascode entering triode at ss_cold under
+mismatch, which would cost several percent (design review, finding 1). The whole error, offset included, reaches 1.50% FS in the
 seed with 23.9 mV of offset. The output common mode, at its worst conversion of each run, stays within 10.2 mV of 0.9 V,
 the nominal run's figure; the design before the fix recorded in doc/failures.md reached
 -31.7 mV in one of the same five seeds. The supply
 power moves with the beta multiplier's own mismatch, from 0.68 to 1.07 mW against 0.94 mW
 nominal.
 
-The whole CI run (`.ci/run` in a clean clone, 8 cores, empty HOME) took 16 minutes of wall
-time and 94 CPU minutes.
+The whole CI run above (`.ci/run` in a clean clone, 8 cores, empty HOME) took 16 minutes of
+wall time and 94 CPU minutes.
 
 ## Operating point
 

@@ -87,7 +87,8 @@ own parasitics only, so its 0 dB crossing lies past the non-dominant poles: the 
 1 MHz times 1 MHz, and the unwrapped phase at the crossing, gives a dominant-pole
 gain-bandwidth that rose with gm, from 982 to 1184 MHz, and a phase at the crossing that moved
 from -172 to -196 deg, on the designs of commits 2132508 and bc1dee8 (the design of commit
-19e8309, whose larger refresh capacitors load the outputs in that bench, gives 791 MHz). The non-dominant poles
+19e8309, whose larger refresh capacitors load the outputs in that bench, gives 791 MHz in its
+CI run). The non-dominant poles
 moved lower; the wider pair's drains and the longer sources load the folding nodes, which is
 the likely cause, not separated by a run. With 1 pF on each output, in a copy of the same deck
 run by hand, the crossing is 216 MHz before and 218 MHz after. The stage's loops run with a
@@ -138,7 +139,8 @@ outputs in phase 2; power of 1.37 mW at tt, from 1.11 mW, the replica's added 15
 from 8.1 and 13.9 mV. The
 offset bench gives the gap 3.2 mV sigma at tt and 5.1 mV at ss_cold, and ota_offset 1.13 mV
 at tt; the CMFB halves at L = 1 um leave the noise bench at 102.5 uV at tt (125 C), from 102.6
-uV before the sinks changed. The sinks' fixed halves stay at L = 2 um (design review, finding 11).
+uV before the sinks changed (`signoff sim signoff/lugsca.toml noise --corner tt`, schematic, on
+the working tree of the second step). The sinks' fixed halves stay at L = 2 um (design review, finding 11).
 
 ## A stage table with a repeated time point
 
