@@ -6,9 +6,14 @@ BENCH ?= stage
 CORNER ?= tt
 
 LEAVES := ota_core boost_n boost_p cmfb bias tgate clkgen
+# leaves whose schematic is still typed out from a device list (xschem/NAME.cell)
+TYPED := tgate clkgen
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := ota_core boost_n boost_p cmfb bias
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all setup netlists schematics logic sim settle-halved stage-mismatch plot signoff check test clean
+.PHONY: all setup netlists layout schematics logic sim settle-halved stage-mismatch plot signoff check test clean
 
 all: netlists logic
 
@@ -31,6 +36,16 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' build/xschem/$*/$*.spice || { echo "$*: netlist has no .subckt line"; exit 1; }
 	cp build/xschem/$*/$*.spice $@
 
+layout: $(LAYOUTS)
+
+# the generated devices' .mag files go to a folder of each leaf, and the GDS carries them all
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/build.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl > build/layout/$*.log 2>&1 || \
+	  { tail -30 build/layout/$*.log; echo "layout of $* failed"; exit 1; }
+	@test -s $@ || { tail -30 build/layout/$*.log; echo "no layout for $*"; exit 1; }
+
 logic: build/logic/gain_ctrl.spice
 
 build/logic/gain_ctrl.spice: rtl/gain_ctrl.sv scripts/synth_logic.tcl scripts/logic_spice.py
@@ -40,7 +55,7 @@ build/logic/gain_ctrl.spice: rtl/gain_ctrl.sv scripts/synth_logic.tcl scripts/lo
 	  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice gain_ctrl $@
 
 schematics:
-	for cell in $(LEAVES); do python3 xschem/typeout.py xschem/$$cell.cell xschem/$$cell.sch || exit 1; done
+	for cell in $(TYPED); do python3 xschem/typeout.py xschem/$$cell.cell xschem/$$cell.sch || exit 1; done
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -64,9 +79,9 @@ plot: setup all
 signoff: all
 	signoff run $(CONFIG)
 
-# every schematic must be the one its device list types out
+# every typed-out schematic must be the one its device list types out
 check: setup all
-	@for cell in $(LEAVES); do \
+	@for cell in $(TYPED); do \
 	  python3 xschem/typeout.py xschem/$$cell.cell build/typeout.sch && \
 	  cmp -s build/typeout.sch xschem/$$cell.sch || { echo "xschem/$$cell.sch differs from its .cell"; exit 1; }; \
 	done

@@ -1,4 +1,4 @@
-lugsca closed-loop gain error, plus and minus 0.75 V outputs, one transient for each range
+lugsca closed-loop gain error, plus and minus 0.75 V outputs in each range, one transient
 
 .include spice/ota.spice
 .include spice/sampler.spice
@@ -7,14 +7,14 @@ lugsca closed-loop gain error, plus and minus 0.75 V outputs, one transient for 
 
 .param period=500n
 * reset is released 1.17 us after the 0.2 us ramp ends, in mid phase 2, well before the
-* minimum reset time that the stage bench keeps. The startup bench's slowest start is 0.053 us
-* (ss_hot), and at tt the stage bench's outputs reach their preset common mode within 0.5 us of
-* its ramp; this bench does not check the preset's settling at the other corners.
+* minimum reset time that the stage bench keeps
 .param trel=1.37u
+* x8 from the third phi1 edge after release, for two conversions; the gain pin falls in the
+* period before the first of them, so the range register turns to x2 two edges later
 .param tslot={trel+140n+2*period}
-.param tstop={tslot+2*period+20n}
-.param xeight=1
-.param vdiff={xeight*0.09375+(1-xeight)*0.375}
+.param tstop={tslot+4*period+20n}
+.param vdiff8=0.09375
+.param vdiff2=0.375
 
 vsup vdd_source 0 pwl(0 0 0.2u {vdd})
 rsup vdd_source vdd 0.5
@@ -28,14 +28,17 @@ vphi2 phi2_src 0 pulse(0 {vdd} 250n 1n 1n 239n {period})
 rphi2 phi2_src phi2 50
 vrst rst_src 0 pwl(0 0 {trel} 0 {trel+1n} {vdd})
 rrst rst_src rst_n 1k
-vgain gain_src 0 {xeight*vdd}
+vgain gain_src 0 pwl(0 {vdd} {tslot-150n} {vdd} {tslot-149n} 0)
 rgain gain_src gain 1k
 
-* plus conversion first, minus in the next, at 0.7 V common mode
-vinp_source vinp 0 pwl(0 {0.7+vdiff/2} {tslot+period-150n} {0.7+vdiff/2}
-+ {tslot+period-149n} {0.7-vdiff/2})
-vinn_source vinn 0 pwl(0 {0.7-vdiff/2} {tslot+period-150n} {0.7-vdiff/2}
-+ {tslot+period-149n} {0.7+vdiff/2})
+* plus then minus in x8, plus then minus in x2, at 0.7 V common mode
+.param t1={tslot+period-150n}
+.param t2={tslot+2*period-150n}
+.param t3={tslot+3*period-150n}
+vinp_source vinp 0 pwl(0 {0.7+vdiff8/2} {t1} {0.7+vdiff8/2} {t1+1n} {0.7-vdiff8/2}
++ {t2} {0.7-vdiff8/2} {t2+1n} {0.7+vdiff2/2} {t3} {0.7+vdiff2/2} {t3+1n} {0.7-vdiff2/2})
+vinn_source vinn 0 pwl(0 {0.7-vdiff8/2} {t1} {0.7-vdiff8/2} {t1+1n} {0.7+vdiff8/2}
++ {t2} {0.7+vdiff8/2} {t2+1n} {0.7-vdiff2/2} {t3} {0.7-vdiff2/2} {t3+1n} {0.7+vdiff2/2})
 rinp vinp pin_inp 1k
 rinn vinn pin_inn 1k
 
@@ -46,8 +49,12 @@ xloadn voutn 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 crange range 0 10f
 cready ready 0 10f
 
-.options reltol=1e-5 abstol=1e-13 vntol=1e-7 method=gear
-.tran 0.1n {tstop} 0 1n uic
+* reltol 1e-4 moved no figure by more than 2e-5 % of gain against 1e-5 (30 samples at tt),
+* and takes two thirds of the time
+.param reltol_run=1e-4
+.param maxstep=1n
+.options reltol={reltol_run} abstol=1e-13 vntol=1e-7 method=gear
+.tran 0.1n {tstop} 0 {maxstep} uic
 .save v(vdd) v(phi1) v(phi2) v(gain) v(range) v(ready) v(vinp) v(vinn) v(voutp) v(voutn)
 
 .control
@@ -55,10 +62,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=15
 run
-wrdata x8.dat v(vdd) v(phi1) v(phi2) v(gain) v(range) v(ready) v(vinp) v(vinn) v(voutp) v(voutn)
-alterparam xeight=0
-reset
-run
-wrdata x2.dat v(vdd) v(phi1) v(phi2) v(gain) v(range) v(ready) v(vinp) v(vinn) v(voutp) v(voutn)
+wrdata gainerr.dat v(vdd) v(phi1) v(phi2) v(gain) v(range) v(ready) v(vinp) v(vinn) v(voutp) v(voutn)
 .endc
 .end

@@ -269,8 +269,7 @@ def main(argv=None):
     run.add_argument("table")
     run.add_argument("--band", type=float, default=100e-6)
     run = sub.add_parser("gainerr")
-    run.add_argument("x8_table")
-    run.add_argument("x2_table")
+    run.add_argument("table")
     args = parser.parse_args(argv)
 
     try:
@@ -280,12 +279,11 @@ def main(argv=None):
             figures, problems = settle(load(args.table), args.band)
         else:
             figures, problems = {}, []
-            for name, table, gain in (("x8_pct", args.x8_table, 8.0), ("x2_pct", args.x2_table, 2.0)):
-                wave = load(table)
+            wave = load(args.table)
+            for name, gain in (("x8_pct", 8.0), ("x2_pct", 2.0)):
                 figures[name], found = gainerr(wave, gain)
                 problems += found
-                if gain == 8.0:
-                    figures["x8_offset_mv"], _ = offset(wave, gain)
+            figures["x8_offset_mv"], _ = offset(wave, 8.0)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

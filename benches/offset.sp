@@ -1,15 +1,10 @@
-ota input-referred dc offset under mismatch, with its split by device group
+ota input-referred dc offset under mismatch
 
 * The differential input is servoed so that the differential output is held near zero.
 * offset_mv is the offset as a source in series with vinp: the servo's differential drive
-* (vinp_mid - vinn_src), negated, about 1/A off. The split then removes the threshold
-* mismatch of one device group at a time, in the order below, and prints the change in
-* offset that each removal makes; what is left after the last group is rest_mv (boosters,
-* cmfb, bias and the replica). Under mismatch (MC_MM_SWITCH=1) the kit carries a device's
-* mismatch in delvto alone, and at tt the corner's own threshold shift is zero, so zeroing
-* delvto removes that device's mismatch exactly. vos_test is a known source in series with
+* (vinp_mid - vinn_src), negated, about 1/A off. vos_test is a known source in series with
 * vinp, between the servo and the OTA, for the bench's own tests; it is zero in every
-* sign-off run.
+* sign-off run. Only nets are probed, so the deck runs on the extracted cells as well.
 
 .param vos_test=0
 
@@ -56,46 +51,6 @@ echo "offset_mv = $&offset_mv"
 * CMFB leaves at the output common mode and which the preset cannot see
 let cmc_offset_mv = 1000*(v(cmc) - v(xdut.vcmref))
 echo "cmc_offset_mv = $&cmc_offset_mv"
-set left = $&offset_mv
-
-* input pair
-alter @m.xdut.xcore.xminp.msky130_fd_pr__nfet_01v8_lvt[delvto] = 0
-alter @m.xdut.xcore.xminn.msky130_fd_pr__nfet_01v8_lvt[delvto] = 0
-op
-let here = -1000*(v(vinp_mid)-v(vinn_src))
-let pair_mv = $left - here
-echo "pair_mv = $&pair_mv"
-set left = $&here
-
-* pmos sources
-alter @m.xdut.xcore.xmsource_p.msky130_fd_pr__pfet_01v8[delvto] = 0
-alter @m.xdut.xcore.xmsource_n.msky130_fd_pr__pfet_01v8[delvto] = 0
-op
-let here = -1000*(v(vinp_mid)-v(vinn_src))
-let sources_mv = $left - here
-echo "sources_mv = $&sources_mv"
-set left = $&here
-
-* fixed sinks and cmfb sinks
-alter @m.xdut.xcore.xmsink_p.msky130_fd_pr__nfet_01v8[delvto] = 0
-alter @m.xdut.xcore.xmsink_n.msky130_fd_pr__nfet_01v8[delvto] = 0
-alter @m.xdut.xcore.xmcmfb_p.msky130_fd_pr__nfet_01v8[delvto] = 0
-alter @m.xdut.xcore.xmcmfb_n.msky130_fd_pr__nfet_01v8[delvto] = 0
-op
-let here = -1000*(v(vinp_mid)-v(vinn_src))
-let sinks_mv = $left - here
-echo "sinks_mv = $&sinks_mv"
-set left = $&here
-
-* cascodes
-alter @m.xdut.xcore.xmpcas_p.msky130_fd_pr__pfet_01v8_lvt[delvto] = 0
-alter @m.xdut.xcore.xmpcas_n.msky130_fd_pr__pfet_01v8_lvt[delvto] = 0
-alter @m.xdut.xcore.xmncas_p.msky130_fd_pr__nfet_01v8[delvto] = 0
-alter @m.xdut.xcore.xmncas_n.msky130_fd_pr__nfet_01v8[delvto] = 0
-op
-let here = -1000*(v(vinp_mid)-v(vinn_src))
-let cascodes_mv = $left - here
-echo "cascodes_mv = $&cascodes_mv"
-let rest_mv = here
-echo "rest_mv = $&rest_mv"
 .endc
+
+.end

@@ -46,8 +46,6 @@ let sink_drop_mv = 1000*v(xdut.nsource_p)
 echo "cmc_offset_mv = $&cmc_offset_mv"
 echo "source_drop_mv = $&source_drop_mv"
 echo "sink_drop_mv = $&sink_drop_mv"
-let gm_ms = 1000*@m.xdut.xcore.xminp.msky130_fd_pr__nfet_01v8_lvt[gm]
-echo "gm_ms = $&gm_ms"
 ac dec 10 1 1e9
 let adm = (v(voutp)-v(voutn))
 meas ac gain_lf find vdb(adm) at=10

@@ -181,6 +181,33 @@ def test_offset_fails_without_a_minus_conversion():
     assert value == 1000.0
 
 
+GAINERR_PLAN = [(0.0, 1, 0.0), (0.0, 1, 0.0),
+                (0.09375, 0, 0.0015), (-0.09375, 0, -0.0015),
+                (0.375, 0, 0.00075), (-0.375, 0, -0.00075)]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_gainerr_cli_reads_both_ranges_from_one_table(tmp_path, sign):
+    # the pin falls two conversions ahead of the x2 pair, as the range register needs
+    plan = [(vin, pin, sign * error) for vin, pin, error in GAINERR_PLAN]
+    table = tmp_path / "gainerr.dat"
+    write(table, make_wave(plan))
+    done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "gainerr", str(table)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    assert float(figures["x8_pct"]) == pytest.approx(sign * 0.2, rel=1e-3)
+    assert float(figures["x2_pct"]) == pytest.approx(sign * 0.1, rel=1e-3)
+
+
+def test_gainerr_fails_without_the_x2_pair():
+    # a pin that never falls leaves every conversion in x8
+    plan = [(vin, 1, error) for vin, _, error in GAINERR_PLAN[:4]]
+    value, problems = measure.gainerr(make_wave(plan), 2.0)
+    assert problems
+    assert value == 100.0
+
+
 def test_cli_prints_figures(tmp_path):
     table = tmp_path / "stage.dat"
     write(table, make_wave(STAGE_PLAN))

@@ -187,9 +187,11 @@ function rows cover it.
 | lugsca | spice/lugsca.spice | top level: ota, sampler, bias, clkgen and gain_ctrl |
 | gain_ctrl | rtl/gain_ctrl.sv | synchroniser, range register, ready and the preset request, mapped by Yosys onto sky130_fd_sc_hd |
 
-Each xschem schematic is typed out from the device list beside it (xschem/NAME.cell) by
-xschem/typeout.py, and `make check` fails when the two differ. The netlists are written by
-xschem in the build. gain_ctrl is synthesised by scripts/synth_logic.tcl and written as calls
+ota_core, boost_n, boost_p, cmfb and bias are drawn xschem schematics, each the file that is
+edited: supplies at the top and bottom, the two halves mirrored about a centre line, and the
+reason for each size beside its device. tgate and clkgen are still typed out from the device
+list beside them (xschem/NAME.cell) by xschem/typeout.py, and `make check` fails when the two
+differ. The netlists are written by xschem in the build. gain_ctrl is synthesised by scripts/synth_logic.tcl and written as calls
 of the kit's standard cells by scripts/logic_spice.py, so ngspice simulates the cells'
 transistors.
 
