@@ -9,11 +9,16 @@ LEAVES := ota_core boost_n boost_p cmfb bias tgate clkgen
 # leaves whose schematic is still typed out from a device list (xschem/NAME.cell)
 TYPED := tgate clkgen
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := ota_core boost_n boost_p cmfb bias
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+MERGED := $(DRAWN:%=build/merged/%.spice)
 
-.PHONY: all setup netlists layout schematics logic sim settle-halved stage-mismatch plot signoff check test clean
+.SECONDARY: $(DRAWN:%=build/extracted/%.spice)
+
+.PHONY: all setup netlists layout schematics logic sim settle-halved stage-mismatch crossings gainerr-corners \
+  ota-gm offset-split layout-plot plot signoff check test clean
 
 all: netlists logic
 
@@ -36,7 +41,7 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' build/xschem/$*/$*.spice || { echo "$*: netlist has no .subckt line"; exit 1; }
 	cp build/xschem/$*/$*.spice $@
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(MERGED)
 
 # the generated devices' .mag files go to a folder of each leaf, and the GDS carries them all
 build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/build.tcl
@@ -45,6 +50,18 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/build.tcl
 	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl > build/layout/$*.log 2>&1 || \
 	  { tail -30 build/layout/$*.log; echo "layout of $* failed"; exit 1; }
 	@test -s $@ || { tail -30 build/layout/$*.log; echo "no layout for $*"; exit 1; }
+
+# Magic's extraction, one device a finger, then the fingers of each device merged into one
+# device of nf fingers as the schematic draws it, every capacitor kept
+build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice layout/extract.toml
+	rm -f $@
+	signoff extract layout/extract.toml $* > build/layout/$*.extract.log 2>&1 || \
+	  { tail -20 build/layout/$*.extract.log; echo "extraction of $* failed"; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*.extract.log; echo "no extraction of $*"; exit 1; }
+
+build/merged/%.spice: build/extracted/%.spice scripts/merge_fingers.py
+	@mkdir -p build/merged
+	python3 scripts/merge_fingers.py $< $@
 
 logic: build/logic/gain_ctrl.spice
 
@@ -57,26 +74,54 @@ build/logic/gain_ctrl.spice: rtl/gain_ctrl.sv scripts/synth_logic.tcl scripts/lo
 schematics:
 	for cell in $(TYPED); do python3 xschem/typeout.py xschem/$$cell.cell xschem/$$cell.sch || exit 1; done
 
-sim: all
+sim: all layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # settle again with half the maximum step; t_ns must move by less than 2 ns
-settle-halved: all
+settle-halved: all layout
 	signoff sim $(CONFIG) settle --corner $(CORNER) --at maxstep=0.25e-9 --out build/signoff/settle_halved
 
 # the stage's full-scale conversions with five mismatch seeds at ss_cold, outside CI: the
 # output headroom under offset (swing_error_pct_fs) and the output common mode after reset
-stage-mismatch: all
+stage-mismatch: all layout
 	signoff sim $(CONFIG) stage --corner ss_cold --samples 5 --out build/signoff/stage_mismatch
+
+# corners beyond the locked five, outside CI: ff at 125 C on 1.7 V, and the passives' corner
+# against the transistors' (diag/lugsca_extra.toml); each block's shortest bench once at each
+EXTRA := diag/lugsca_extra.toml
+CROSSING_BENCHES := ota loops startup noise settle
+
+crossings: all layout
+	@set -e; for bench in $(CROSSING_BENCHES); do \
+	  signoff sim $(EXTRA) $$bench --corner ff_hot --at vdd=1.7 --out build/signoff/crossings/ff_hot_1v7; \
+	  signoff sim $(EXTRA) $$bench --corner ss_lowrc --out build/signoff/crossings/ss_lowrc; \
+	  signoff sim $(EXTRA) $$bench --corner ff_highrc --out build/signoff/crossings/ff_highrc; \
+	done
+
+# the gain error's 30 mismatch samples at the two extreme corners, outside CI
+gainerr-corners: all layout
+	signoff sim $(CONFIG) gainerr --corner ss_cold --samples 30 --out build/signoff/gainerr_ss_cold
+	signoff sim $(CONFIG) gainerr --corner ff_hot --samples 30 --out build/signoff/gainerr_ff_hot
+
+# device-level prints, which need the schematic: drawn cells run without their wire loads here
+ota-gm: all
+	signoff sim $(EXTRA) ota_gm --corner $(CORNER) --schematic --out build/signoff/ota_gm
+
+offset-split: all
+	signoff sim $(EXTRA) offset_split --corner tt --schematic --samples 30 --out build/signoff/offset_split
+
+# the drawn amplifier's layout as a small PNG for the README
+layout-plot: build/layout/ota_core.gds
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/ota_core.gds doc/plots/ota_core_layout.png 700
 
 # the stage bench at tt and its waveform
 STAGE_TABLE := build/signoff/plot/spec/stage/tt/stage.dat
 
-plot: setup all
+plot: setup all layout
 	signoff sim $(CONFIG) stage --corner tt --out build/signoff/plot
 	python3 scripts/plot_stage.py $(STAGE_TABLE) doc/plots/stage_tt.png --title "stage bench, tt, schematic"
 
-signoff: all
+signoff: all layout
 	signoff run $(CONFIG)
 
 # every typed-out schematic must be the one its device list types out
@@ -87,7 +132,7 @@ check: setup all
 	done
 	python3 -m pytest -q tests
 
-test: all check
+test: all layout check
 	@echo "pending rows (signoff/pending):"; sed 's/^/  /' signoff/pending
 	@set -o pipefail; mkdir -p build; status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log || status=1; \

@@ -53,7 +53,9 @@ cready ready 0 10f
 * and takes two thirds of the time
 .param reltol_run=1e-4
 .param maxstep=1n
-.options reltol={reltol_run} abstol=1e-13 vntol=1e-7 method=gear
+.param abstol_run=1e-13
+.param vntol_run=1e-7
+.options reltol={reltol_run} abstol={abstol_run} vntol={vntol_run} method=gear
 .tran 0.1n {tstop} 0 {maxstep} uic
 .save v(vdd) v(phi1) v(phi2) v(gain) v(range) v(ready) v(vinp) v(vinn) v(voutp) v(voutn)
 

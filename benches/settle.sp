@@ -49,7 +49,8 @@ cready ready 0 10f
 
 * 0.02% of 0.5 V is 100 uV, so the tolerances sit well below it
 .param maxstep=0.5n
-.options reltol=1e-5 abstol=1e-13 vntol=1e-7 method=gear
+.param reltol_run=1e-5
+.options reltol={reltol_run} abstol=1e-13 vntol=1e-7 method=gear
 .tran 0.1n {tstop} 0 {maxstep} uic
 .save v(vdd) v(phi1) v(phi2) v(gain) v(range) v(ready) v(vinp) v(vinn) v(voutp) v(voutn)
 

@@ -58,7 +58,8 @@ crange range 0 10f
 cready ready 0 10f
 
 .options reltol=1e-4 method=gear
-.tran 0.2n {tstop}
+.param maxstep=2n
+.tran 0.2n {tstop} 0 {maxstep}
 .save v(vdd) v(phi1) v(phi2) v(gain) v(range) v(ready) v(vinp) v(vinn) v(voutp) v(voutn) i(vsup)
 
 .control

@@ -100,7 +100,15 @@ proc draw::mos {name device x y args} {
 
 # vias as Magic draws them, centred on (x y); the lower metal runs along dir (v or h) and the
 # upper metal across it
+# a cut whose edges fall off the 5 nm grid is rounded down below its size and written as no
+# cut at all, so every cut is centred on a 10 nm grid
+proc draw::snap {value} {
+    return [expr {round($value * 100) / 100.0}]
+}
+
 proc draw::via1 {x y {dir v}} {
+    set x [snap $x]
+    set y [snap $y]
     draw::rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     if {$dir eq "v"} {
         draw::rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
@@ -112,6 +120,8 @@ proc draw::via1 {x y {dir v}} {
 }
 
 proc draw::via2 {x y {dir v}} {
+    set x [snap $x]
+    set y [snap $y]
     draw::rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     if {$dir eq "v"} {
         draw::rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
@@ -123,6 +133,8 @@ proc draw::via2 {x y {dir v}} {
 }
 
 proc draw::via3 {x y} {
+    set x [snap $x]
+    set y [snap $y]
     draw::rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     draw::rect m3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
     draw::rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
@@ -130,6 +142,8 @@ proc draw::via3 {x y} {
 
 # li to m1 over a guard ring or other local interconnect
 proc draw::mcon {x y} {
+    set x [snap $x]
+    set y [snap $y]
     draw::rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     draw::rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
 }
