@@ -79,7 +79,7 @@ sim: all layout
 
 # settle again with half the maximum step; t_ns must move by less than 2 ns
 settle-halved: all layout
-	signoff sim $(CONFIG) settle --corner $(CORNER) --at maxstep=0.25e-9 --out build/signoff/settle_halved
+	signoff sim $(CONFIG) settle --corner $(CORNER) --at maxstep=0.5e-9 --out build/signoff/settle_halved
 
 # the stage's full-scale conversions with five mismatch seeds at ss_cold, outside CI: the
 # output headroom under offset (swing_error_pct_fs) and the output common mode after reset
@@ -92,11 +92,11 @@ EXTRA := diag/lugsca_extra.toml
 CROSSING_BENCHES := ota loops startup noise settle
 
 crossings: all layout
-	@set -e; for bench in $(CROSSING_BENCHES); do \
-	  signoff sim $(EXTRA) $$bench --corner ff_hot --at vdd=1.7 --out build/signoff/crossings/ff_hot_1v7; \
-	  signoff sim $(EXTRA) $$bench --corner ss_lowrc --out build/signoff/crossings/ss_lowrc; \
-	  signoff sim $(EXTRA) $$bench --corner ff_highrc --out build/signoff/crossings/ff_highrc; \
-	done
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	  signoff sim $(EXTRA) $$bench --corner ff_hot --at vdd=1.7 --out build/signoff/crossings/ff_hot_1v7/$$bench || status=1; \
+	  signoff sim $(EXTRA) $$bench --corner ss_lowrc --out build/signoff/crossings/ss_lowrc/$$bench || status=1; \
+	  signoff sim $(EXTRA) $$bench --corner ff_highrc --out build/signoff/crossings/ff_highrc/$$bench || status=1; \
+	done; exit $$status
 
 # the gain error's 30 mismatch samples at the two extreme corners, outside CI
 gainerr-corners: all layout

@@ -6,9 +6,9 @@ lugsca closed-loop gain error, plus and minus 0.75 V outputs in each range, one 
 .include spice/lugsca.spice
 
 .param period=500n
-* reset is released 1.17 us after the 0.2 us ramp ends, in mid phase 2, well before the
+* reset is released 0.67 us after the 0.2 us ramp ends, in mid phase 2, well before the
 * minimum reset time that the stage bench keeps
-.param trel=1.37u
+.param trel=0.87u
 * x8 from the third phi1 edge after release, for two conversions; the gain pin falls in the
 * period before the first of them, so the range register turns to x2 two edges later
 .param tslot={trel+140n+2*period}
@@ -49,12 +49,13 @@ xloadn voutn 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 crange range 0 10f
 cready ready 0 10f
 
-* reltol 1e-4 moved no figure by more than 2e-5 % of gain against 1e-5 (30 samples at tt),
-* and takes two thirds of the time
+* these settings and the earlier release moved no sample's figure by more than 6e-4 % of gain
+* (30 samples at tt) against abstol 1e-13, vntol 1e-7, a 1 ns step and release at 1.37 us, whose
+* figures were within 2e-5 % of reltol 1e-5; reltol 1e-3 lost one sample's range register
 .param reltol_run=1e-4
-.param maxstep=1n
-.param abstol_run=1e-13
-.param vntol_run=1e-7
+.param maxstep=20n
+.param abstol_run=1e-12
+.param vntol_run=1e-6
 .options reltol={reltol_run} abstol={abstol_run} vntol={vntol_run} method=gear
 .tran 0.1n {tstop} 0 {maxstep} uic
 .save v(vdd) v(phi1) v(phi2) v(gain) v(range) v(ready) v(vinp) v(vinn) v(voutp) v(voutn)

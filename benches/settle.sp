@@ -6,11 +6,11 @@ lugsca x8 settling of a 0.5 V differential output step, phase 2 lengthened to 2 
 .include spice/lugsca.spice
 
 .param period=500n
-* reset is released 1.17 us after the 0.2 us ramp ends, in mid phase 2, well before the
+* reset is released 0.67 us after the 0.2 us ramp ends, in mid phase 2, well before the
 * minimum reset time that the stage bench keeps. The startup bench's slowest start is 0.053 us
 * (ss_hot), and at tt the stage bench's outputs reach their preset common mode within 0.5 us of
 * its ramp; this bench does not check the preset's settling at the other corners.
-.param trel=1.37u
+.param trel=0.87u
 * the judged conversion starts on the third phi1 edge after release
 .param edges={floor(trel/period)+4}
 .param tslot={(edges-1)*period+10n}
@@ -47,9 +47,10 @@ xloadn voutn 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 crange range 0 10f
 cready ready 0 10f
 
-* 0.02% of 0.5 V is 100 uV, so the tolerances sit well below it
-.param maxstep=0.5n
-.param reltol_run=1e-5
+* 0.02% of 0.5 V is 100 uV, so abstol and vntol sit well below it. reltol 1e-4 with a 1 ns step
+* and the earlier release moved t_ns by under 1 ns at tt and ss_hot against 1e-5 with 0.5 ns
+.param maxstep=1n
+.param reltol_run=1e-4
 .options reltol={reltol_run} abstol=1e-13 vntol=1e-7 method=gear
 .tran 0.1n {tstop} 0 {maxstep} uic
 .save v(vdd) v(phi1) v(phi2) v(gain) v(range) v(ready) v(vinp) v(vinn) v(voutp) v(voutn)

@@ -20,10 +20,13 @@ vcm_source vcm_src 0 pwl(0 0 1u 0.9)
 rcm vcm_src vcm 500
 ccm vcm 0 20p
 
-* clocks and control, 1 ns edges through 50 ohm
-vphi1 phi1_src 0 pulse(0 {vdd} 10n 1n 1n 229n {period})
+* clocks and control, 1 ns edges through 50 ohm. The clocks start six periods before reset is
+* released, since gain_ctrl and clkgen are held in reset before that and every clock edge
+* costs simulation time
+.param tclk={period*floor((trel-3u)/period)}
+vphi1 phi1_src 0 pulse(0 {vdd} {tclk+10n} 1n 1n 229n {period})
 rphi1 phi1_src phi1 50
-vphi2 phi2_src 0 pulse(0 {vdd} 250n 1n 1n 239n {period})
+vphi2 phi2_src 0 pulse(0 {vdd} {tclk+250n} 1n 1n 239n {period})
 rphi2 phi2_src phi2 50
 vrst rst_src 0 pwl(0 0 {trel} 0 {trel+1n} {vdd})
 rrst rst_src rst_n 1k
@@ -58,7 +61,9 @@ crange range 0 10f
 cready ready 0 10f
 
 .options reltol=1e-4 method=gear
-.param maxstep=2n
+* the late clock start and a 10 ns step moved no figure at tt by more than 1e-5 % FS or 0.01 mV
+* against a 2 ns step with clocks from the start, which was within 3e-4 % FS of a 0.2 ns step
+.param maxstep=10n
 .tran 0.2n {tstop} 0 {maxstep}
 .save v(vdd) v(phi1) v(phi2) v(gain) v(range) v(ready) v(vinp) v(vinn) v(voutp) v(voutn) i(vsup)
 

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by readers who had no part in it, working concrete
-cases by hand. A second reading added cases 13 and 14. Each row gives the failing case, its
-severity, the fix taken and the bench, row or run that covers it.
+cases by hand. A second reading added cases 13 and 14, and a review of the layout, CI-time and
+model plan added cases 15 to 19 and the minor points at the end. Each row gives the failing
+case, its severity, the fix taken and the bench, row or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -99,7 +100,8 @@ severity, the fix taken and the bench, row or run that covers it.
      - minor
      - Budget at ss_hot with 1.65 pF, typical target of 1.6 mS, lvt reference device at the
        pair's inversion level.
-     - settling at ss_hot, and the input pair's gm printed by ota (gm_ms) at every corner.
+     - settling at ss_hot; the input pair's gm (gm_ms) is printed by ``make ota-gm`` on the
+       schematic, outside CI, since an extracted netlist has no device to probe.
    * - 11
      - At the fast corners, smaller units, flicker noise of the sinks and the bottom-plate short
        bring the noise to about 110 uV.
@@ -111,8 +113,10 @@ severity, the fix taken and the bench, row or run that covers it.
    * - 12
      - Capacitance from a summing node to its own output adds to Cf at 0.4% of gain per fF.
      - minor
-     - At most 0.3 fF in the drawn ota, inputs and outputs on opposite edges.
-     - Not built yet: the ota layout stands in signoff/pending.
+     - At most 0.3 fF in the drawn ota_core, inputs on the left edge and outputs on the right.
+     - The project's row summing_coupling in signoff/lugsca_ota.toml (benches/coupling.py on
+       ota_core's extracted netlist, at tt). The sampler's wiring stays schematic and is not
+       covered.
    * - 13
      - Ready depends only on phi1 edges, so with rst_n released as soon as vdd reaches 1.7 V,
        ready can mark conversions valid before the bias has started.
@@ -129,4 +133,58 @@ severity, the fix taken and the bench, row or run that covers it.
        of either range is missing.
      - stage, settle and gainerr through benches/measure.py, whose tests cover a range output
        stuck at x2 and a missing conversion, and the planted fault gain_tied_low (gain_ctrl's
-       gain input tied low in the top level), which must fail settling.
+       gain input tied low in the top level), which must fail function_typ (the stage bench at
+       tt).
+   * - 15
+     - Device probes on an extracted netlist: the flat extraction renumbers devices, so
+       ``@m...[gm]`` in ota and ``alter @m...[delvto]`` in offset void their runs, and ota_gain
+       and ota_offset fail everywhere.
+     - serious
+     - Benches that CI runs probe nets and their own sources only. The pair's gm and the
+       offset's split by device group move to benches/ota_gm.sp and benches/offset_split.sp,
+       run with --schematic by ``make ota-gm`` and ``make offset-split``.
+     - ota_gain and ota_offset met on the extracted cells in CI; tests/test_offset_bench.py runs
+       both offset benches against a planted offset.
+   * - 16
+     - The ota bench holds bias, which the plan left undrawn, and kind analog fails a row whose
+       bench holds an undrawn cell, so ota_gain in signoff/lugsca_ota.toml could never pass.
+     - serious
+     - bias is drawn as a fifth leaf and listed with its layout in both configurations.
+     - signoff/lugsca_ota.toml: zero DRC errors, LVS match and ota_gain at every corner.
+   * - 17
+     - CPU budget: one transient per gainerr sample alone cannot bring CI to a third of its
+       time once the extraction grows ota_core from 23 devices to 236 fingers.
+     - serious
+     - The extracted fingers of each device are merged back into one device of nf fingers
+       (scripts/merge_fingers.py), every capacitor kept. gainerr runs both ranges in one
+       transient; stage starts its clocks six periods before reset is released; the steps and
+       tolerances of stage, settle and gainerr were chosen by recorded comparisons (the
+       decks' comments); gain_tied_low reruns the stage at tt alone.
+     - The CPU times in the README against 842afb0's on the same machine, and the per-bench
+       budget in doc/ci_budget.md.
+   * - 18
+     - Giving msource_diode 10 um fingers would make the 20:1 mirror 24:1 and cost 27 mV of
+       the top headroom at ss_cold.
+     - serious
+     - The sources and the replica source are 20 fingers of 12 um, W, L and area unchanged,
+       so the finger count sets the ratio.
+     - ota's source_drop_mv and the stage's full-scale conversions at every corner.
+   * - 19
+     - LVS refuses the schematics' wire loads, so the drawn cells lose them, and a later
+       --schematic run would give schematic figures without wire loads.
+     - minor
+     - The schematic column of the README is the CI run of commit 842afb0, the last before the
+       layout keys.
+     - The README's results table, which names that run.
+   * - minor
+     - The layout fault's build must rerun the patched script; ``make check`` must compare
+       only the leaves that still have a device list; a shorter minimum reset needs a startup
+       bench with the bias outputs' real loads; the summing-node coupling is one figure at
+       tt and the sampler's wiring stays schematic; at 2 MHz hold at the fast corner is the
+       flow's telling slack.
+     - minor
+     - The fault cascode_via_missing builds with ``make -B build/layout/ota_core.gds``;
+       ``make check`` loops over tgate and clkgen alone; the minimum reset time stays at 11.4 us (README, Ports), so no startup bench with loads was needed; summing_coupling is
+       judged at tt; the flow is not built yet.
+     - cascode_via_missing failing LVS in CI; the README's notes; the flow's rows stand in
+       signoff/pending.

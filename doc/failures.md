@@ -150,3 +150,44 @@ two time points within 10 fs of each other at a clock edge both printed as
 1.486000000e-05. The measure rejects such a table rather than guess, so the seed had no
 figure. The stage, settle and gainerr decks now write their tables at 15 digits. CI had not
 met the case; the measure still fails on a time that does not increase.
+
+## A label left floating when the wire loads were removed
+
+When the estimated wire loads left the five drawn schematics, each capacitor went with the
+stub wire that reached it. In ota_core one such stub was the only wire under the rep_tail
+label, and xschem then netlisted the cell with exit code 10 although netgen still matched the
+netlist, since the label kept its name. The stub went back. Each schematic was then netlisted
+with exit code 0 and compared with netgen against its old netlist less its capacitors.
+
+## Vias off the 5 nm grid wrote no cut
+
+Two cascode vias of boost_p were missing from its GDS and LVS found the opens. A via whose
+centre is not on the 5 nm grid is rounded by Magic to a cut of 0.255 um, under the 0.26 um of
+the cut rule, and no cut is written. layout/draw.tcl now centres every cut on a 10 nm grid,
+and the five layouts were rebuilt and passed DRC and LVS.
+
+## One device a finger doubled the stage's simulation time
+
+The first extracted run of the stage, with only ota_core drawn, took 203 s of CPU at tt against
+112 s on the schematic, for the same figures (error 0.0045 against 0.0041 % FS). Magic writes
+one device a finger, and ota_core went from 23 devices to 236. The fingers of each device,
+whose gate, bulk, length, finger width and pair of diffusion nets agree, are now merged into
+one device of nf fingers with their summed junctions (scripts/merge_fingers.py), every
+capacitor kept: 106 s and an error of 0.0044 % FS. Both runs are `signoff sim stage --corner
+tt` with a 2 ns step, on the working tree before the layouts were committed.
+
+## reltol 1e-3 lost a sample's range register
+
+To shorten gainerr, 30 samples at tt ran with reltol 1e-3, abstol 1e-12, vntol 1e-6 and a 5 ns
+step. Sample 5 reported range x2 on a conversion that the gain pin put in x8, and its figures
+became the measure's failure values, while the same sample at reltol 1e-4 was normal. The
+same happened with the release of reset at 0.47 us and at 0.87 us, so the tolerance and not the
+release was the cause. gainerr keeps reltol 1e-4 (bench comment).
+
+## Noise above its limit at ss with low resistors and capacitors
+
+`make crossings` on the extracted cells gave noise of 123.7 uV at ss transistors with low
+resistors and capacitors, 125 C and 1.7 V, against 120 uV: 79.1 uV of the sampling phase, as
+the units are smaller, and 95.0 uV of the amplifying phase. The other crossings met every row
+that their benches print. The design is not changed yet, and the case stands in
+signoff/pending with its figure.
