@@ -57,6 +57,10 @@ cready ready 0 10f
 .param abstol_run=1e-12
 .param vntol_run=1e-6
 .options reltol={reltol_run} abstol={abstol_run} vntol={vntol_run} method=gear
+* KLU gave the same time points and figures as Sparse 1.3 in gainerr, in a third less time;
+* it is kept to the transient benches, since the offset bench's servoed operating point
+* found another solution under it
+.options klu
 .tran 0.1n {tstop} 0 {maxstep} uic
 .save v(vdd) v(phi1) v(phi2) v(gain) v(range) v(ready) v(vinp) v(vinn) v(voutp) v(voutn)
 

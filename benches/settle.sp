@@ -52,6 +52,10 @@ cready ready 0 10f
 .param maxstep=1n
 .param reltol_run=1e-4
 .options reltol={reltol_run} abstol=1e-13 vntol=1e-7 method=gear
+* KLU gave the same time points and figures as Sparse 1.3 in gainerr, in a third less time;
+* it is kept to the transient benches, since the offset bench's servoed operating point
+* found another solution under it
+.options klu
 .tran 0.1n {tstop} 0 {maxstep} uic
 .save v(vdd) v(phi1) v(phi2) v(gain) v(range) v(ready) v(vinp) v(vinn) v(voutp) v(voutn)
 

@@ -61,6 +61,10 @@ crange range 0 10f
 cready ready 0 10f
 
 .options reltol=1e-4 method=gear
+* KLU gave the same time points and figures as Sparse 1.3 in gainerr, in a third less time;
+* it is kept to the transient benches, since the offset bench's servoed operating point
+* found another solution under it
+.options klu
 * the late clock start and a 10 ns step moved no figure at tt by more than 1e-5 % FS or 0.01 mV
 * against a 2 ns step with clocks from the start, which was within 3e-4 % FS of a 0.2 ns step
 .param maxstep=10n

@@ -191,3 +191,12 @@ resistors and capacitors, 125 C and 1.7 V, against 120 uV: 79.1 uV of the sampli
 the units are smaller, and 95.0 uV of the amplifying phase. The other crossings met every row
 that their benches print. The design is not changed yet, and the case stands in
 signoff/pending with its figure.
+
+## KLU found another operating point in the offset bench
+
+With KLU as the linear solver in every simulation of both configurations, the offset bench's
+own test with a planted -3 mV source read 169.3 mV: the servoed operating point settled on
+another solution, where Sparse 1.3 finds the right one. In gainerr at tt, KLU had given the
+same time points and figures as Sparse 1.3 in a third less CPU time. KLU is now set in the
+transient benches alone (stage, settle, gainerr), which start from a supply ramp, and the
+operating-point and small-signal benches keep Sparse 1.3.
