@@ -119,7 +119,7 @@ STAGE_TABLE := build/signoff/plot/spec/stage/tt/stage.dat
 
 plot: setup all layout
 	signoff sim $(CONFIG) stage --corner tt --out build/signoff/plot
-	python3 scripts/plot_stage.py $(STAGE_TABLE) doc/plots/stage_tt.png --title "stage bench, tt, schematic"
+	python3 scripts/plot_stage.py $(STAGE_TABLE) doc/plots/stage_tt.png --title "stage bench, tt, extracted"
 
 signoff: all layout
 	signoff run $(CONFIG)
