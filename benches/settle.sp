@@ -6,11 +6,12 @@ lugsca x8 settling of a 0.5 V differential output step, phase 2 lengthened to 2 
 .include spice/lugsca.spice
 
 .param period=500n
-* reset is released 0.67 us after the 0.2 us ramp ends, in mid phase 2, well before the
-* minimum reset time that the stage bench keeps. The startup bench's slowest start is 0.053 us
-* (ss_hot), and at tt the stage bench's outputs reach their preset common mode within 0.5 us of
-* its ramp; this bench does not check the preset's settling at the other corners.
-.param trel=0.87u
+* reset is released 0.17 us after the 0.2 us ramp ends, in mid phase 2 of the first period,
+* well before the minimum reset time that the stage bench keeps. The startup bench's slowest
+* start is 0.068 us (ss_hot); the preset may not have settled by the release, which this bench
+* does not check, but against a release at 0.87 us t_ns moved by at most 0.4 ns at the five
+* corners
+.param trel=0.37u
 * the judged conversion starts on the third phi1 edge after release
 .param edges={floor(trel/period)+4}
 .param tslot={(edges-1)*period+10n}
@@ -48,7 +49,8 @@ crange range 0 10f
 cready ready 0 10f
 
 * 0.02% of 0.5 V is 100 uV, so abstol and vntol sit well below it. reltol 1e-4 with a 1 ns step
-* and the earlier release moved t_ns by under 1 ns at tt and ss_hot against 1e-5 with 0.5 ns
+* and a release at 0.87 us moved t_ns by under 1 ns at tt and ss_hot against 1e-5 with 0.5 ns
+* and a release at 1.37 us
 .param maxstep=1n
 .param reltol_run=1e-4
 .options reltol={reltol_run} abstol=1e-13 vntol=1e-7 method=gear

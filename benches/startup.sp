@@ -51,7 +51,10 @@ cwire7 boostp_p 0 20f
 
 * trapezoidal rule rings at two steps a period after the uic start
 .options method=gear
-.tran 5n {tstop} uic
+* a 20 ns cap on the step moved settle_us by 5 ns at tt and ss_hot against 5 ns, and leak_pct
+* by under 0.1%, in under half the time
+.param maxstep=20n
+.tran 5n {tstop} 0 {maxstep} uic
 
 .control
 set num_threads=1
