@@ -32,11 +32,13 @@ The five leaves of the amplifier and its bias (ota_core, boost_n, boost_p, cmfb,
 drawn, and every row below is judged on their extraction: Magic's capacitance-only extraction
 (`signoff extract`), with the fingers of each device merged back into one device of nf fingers
 by scripts/merge_fingers.py, every capacitor kept. tgate, clkgen, the sampler and the mapped
-gain_ctrl are still schematic. The extracted columns come from the CI run of commit 799971d
-(`.ci/run` in a clean clone with an empty HOME, 8 cores), whose verdicts were SIGNOFF OPEN for
+gain_ctrl are still schematic. The extracted columns come from the CI run of commit 644f77b at 10:35 UTC
+(`.ci/run` in a clean clone with an empty HOME, 8 cores; its run at 11:07 gave the same
+figures), whose verdicts were SIGNOFF OPEN for
 signoff/lugsca.toml, with every row that has a figure met and the parts not built yet open in
 signoff/pending, and SIGNOFF PASS for signoff/lugsca_ota.toml. The schematic columns are the CI
-run of commit 842afb0 on the same machine in the same session, the last before the layouts,
+runs of commit 842afb0 on the same machine in the same session (three, with the same figures),
+the last commit before the layouts,
 with junction areas and estimated wire loads. tt is 1.8 V and 27 C, and the worst corner is
 named beside each figure.
 
@@ -50,11 +52,11 @@ named beside each figure.
 | boost_p_pm | at least 45 deg | 66.66 | 65.876 (ff_cold) | 53.7 | 52.056 (ff_hot) | yes |
 | boost_n_cm_pm | at least 45 deg | 60.65 | 57.677 (ff_hot) | 51.04 | 49.361 (ff_hot) | yes |
 | boost_p_cm_pm | at least 45 deg | 65.78 | 64.464 (ff_hot) | 60.81 | 58.577 (ff_hot) | yes |
-| startup | at most 10 us | 0.03652 | 0.052992 (ss_hot, ramp 0) | 0.05103 | 0.067761 (ss_hot, ramp 0) | yes |
-| startup_off | at most 1 % | 6.424e-06 | 7.7672e-05 (ss_hot, ramp 1) | 6.165e-06 | 7.51e-05 (ss_hot, ramp 0) | yes |
-| settling | at most 200 ns | 70.6 | 94.35 (ss_hot) | 71.4 | 94.141 (ss_hot) | yes |
+| startup | at most 10 us | 0.03652 | 0.052992 (ss_hot, ramp 0) | 0.04637 | 0.063097 (ss_cold, ramp 0) | yes |
+| startup_off | at most 1 % | 6.424e-06 | 7.7672e-05 (ss_hot, ramp 1) | 6.162e-06 | 7.5095e-05 (ss_hot, ramp 100) | yes |
+| settling | at most 200 ns | 70.6 | 94.35 (ss_hot) | 71.44 | 94.51 (ss_hot) | yes |
 | noise, 125 C | at most 120 uV | 102.5 | 106.87 (ff_cold) | 108.5 | 112.98 (ff_cold) | yes |
-| gain_error_x8 | within 0.5%, 3 sigma of 30 samples | -0.1048 / +0.08789 | tt only | -0.1043 / +0.09147 | tt only | yes |
+| gain_error_x8 | within 0.5%, 3 sigma of 30 samples | -0.1048 / +0.08789 | tt only | -0.1043 / +0.0915 | tt only | yes |
 | gain_error_x2 | within 0.5%, 3 sigma of 30 samples | -0.1149 / +0.1002 | tt only | -0.1143 / +0.1048 | tt only | yes |
 | output_cm | within 30 mV | 4.024 | 10.154 (ss_cold) | -5.622 | -11.853 (ff_hot) | yes |
 | power | at most 5 mW | 1.368 | tt only | 1.376 | tt only | yes |
@@ -175,30 +177,36 @@ out) fails LVS.
 
 ## CI time
 
-| run | wall time | CPU time (user and system) |
-|---|---|---|
-| commit 842afb0, schematic | 13.3 min | 4763 s |
-| commit 799971d, extracted | 7.2 min | 2313 s (0.49 of 842afb0's) |
+| run | commit | started (UTC) | wall time | CPU time (user and system) |
+|---|---|---|---|---|
+| schematic | 842afb0 | 08:30 | 13.3 min | 4763 s |
+| schematic | 842afb0 | 10:42 | 22.8 min | 8001 s |
+| schematic | 842afb0 | 11:15 | 21.7 min | 7750 s |
+| extracted | 644f77b | 10:35 | 6.5 min | 1864 s |
+| extracted | 644f77b | 11:07 | 6.5 min | 1980 s |
 
-Both are `.ci/run` under `/usr/bin/time` in a clean clone with an empty HOME, on this machine
-(8 cores) in the same session. LUGSCA architecture (Verification) holds CI to 0.4 of 842afb0's
-CPU time once the layout is in, which is not met yet.
+Each is `.ci/run` under `/usr/bin/time` in a clean clone with an empty HOME, on this machine (8
+cores) in one session, run alone. The machine's speed moved over the session: 842afb0's three
+runs give the same figures and spread by 68%, and the stage bench alone at tt took 66 s at
+10:15 and 77 s at 11:40. Against 842afb0's fastest run, commit 644f77b takes 0.39 and 0.42 of
+its CPU time; against the two runs beside it in time, 0.23 to 0.26. LUGSCA architecture
+(Verification) holds CI to 0.4 of 842afb0's CPU time once the layout is in.
 
 Each bench alone at tt on the extracted cells, one `signoff sim signoff/lugsca.toml BENCH
---corner tt` under `/usr/bin/time` on this machine with nothing else running, on commit
-799971d's design (ota, loops, startup, noise and offset on the working tree of commit 7b3b629,
-whose decks for these benches are the same):
+--corner tt` under `/usr/bin/time` with nothing else running: stage, settle, startup and
+gainerr on commit 644f77b at 11:40, the others on the working tree of commit 7b3b629 at 09:38,
+whose decks for them are the same.
 
 | bench | CPU time alone at tt |
 |---|---|
 | ota | 8.1 s, 1.4 s of it in ngspice |
 | loops | 19.8 s |
-| startup | 17.1 s, three ramps |
+| startup | 5.4 s, three ramps |
 | noise | 12.3 s |
 | offset | 33.8 s, 30 samples |
-| settle | 37.5 s |
-| stage | 66.4 s |
-| gainerr | 36.6 s a run, 31 runs in CI |
+| settle | 40.4 s |
+| stage | 77.5 s |
+| gainerr | 31.7 s a run, 31 runs in CI |
 
 The budget of the whole run, fault reruns included, is in doc/ci_budget.md.
 
@@ -208,7 +216,7 @@ The ota bench holds the output common mode at 0.9 V through cmc and prints the d
 PMOS sources and the NMOS sinks, which the boosters set, the gap between cmc and the CMFB
 reference and the dominant pole's gain-bandwidth (the gain at 1 MHz times 1 MHz, with only the
 outputs' own parasitics and the CMFB capacitors as load). These figures are from the extracted
-cells in the CI run of commit 799971d. The input pair's gm needs a device probe, so it comes from
+cells in the CI run of commit 644f77b. The input pair's gm needs a device probe, so it comes from
 `make ota-gm` on the schematic, without wire loads, run once outside CI.
 
 | corner | source drop | sink drop | cmc - vcmref | gm of each input device (schematic) | gain-bandwidth, unloaded |
@@ -232,7 +240,7 @@ follows them rather than gm.
 ![stage bench at tt](doc/plots/stage_tt.png)
 
 The plot is the stage bench at tt on the extracted cells (`make plot`, with scripts/plot_stage.py
-reading the bench's own table), on commit 799971d's design. Circles are the gain times the
+reading the bench's own table), on commit 644f77b's design. Circles are the gain times the
 sampled input of each judged conversion, at the instant the output is read. The stage bench
 starts the clocks six periods before reset is released.
 
@@ -310,7 +318,7 @@ leaves. These runs stay outside CI, and their results are recorded above:
 | `make crossings` | ota, loops, startup, noise and settle at ff_hot on 1.7 V and at the two crossing corners of diag/lugsca_extra.toml |
 | `make gainerr-corners` | gainerr with 30 mismatch samples at ss_cold and ff_hot |
 | `make stage-mismatch` | the stage with five mismatch seeds at ss_cold |
-| `make settle-halved` | settle with half its maximum step (71.69 ns at tt against 71.39 ns, extracted) |
+| `make settle-halved` | settle with half its maximum step (71.62 ns at tt against 71.44 ns, extracted, commit 644f77b) |
 | `make ota-gm`, `make offset-split` | the input pair's gm and the offset's split by device group, on the schematic (device probes) |
 | `make layout-plot` | the PNG of ota_core's layout |
 
@@ -321,8 +329,7 @@ CI runs `.ci/run`, which calls `make test`.
 signoff/pending lists every row not met and every part of the specification not built yet,
 each with its reason, and CI prints it. The real-number model, the logic's bench, reset test
 and flow, and their planted faults are not built yet, and noise misses its limit at one
-crossing outside the five corners (above). CI's CPU time is 0.49 of commit 842afb0's, against
-a target of 0.4 (doc/ci_budget.md).
+crossing outside the five corners (above).
 
 ## Documents
 
