@@ -171,7 +171,10 @@ ota_core's GDS as that script draws it (`make layout-plot`, KLayout).
 The five cells take 9600 um2 before they are placed together. Guard rings surround each row,
 n-well rings tied to vdd and substrate rings to vss. The input pair's two rows put each device
 on both sides of the array's centre in x and y, so a linear gradient in either direction
-cancels. signoff/lugsca_ota.toml checks all five with zero DRC errors (KLayout and Magic) and
+cancels. Three placements fall short of full symmetry: in bias the NMOS output row holds four
+equal mirrors and mnc, so its diode mnr is third of five rather than central, and mps sits at
+the end of the PMOS mirror row beside a dummy; in cmfb the reset switch mpre_cmc, a single
+device, sits on the centre line. signoff/lugsca_ota.toml checks all five with zero DRC errors (KLayout and Magic) and
 an LVS match, and its planted fault cascode_via_missing (the PMOS cascodes' drain vias left
 out) fails LVS.
 
