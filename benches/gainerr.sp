@@ -50,9 +50,10 @@ xloadn voutn 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 crange range 0 10f
 cready ready 0 10f
 
-* these settings and the earlier release moved no sample's figure by more than 6e-4 % of gain
-* (30 samples at tt) against abstol 1e-13, vntol 1e-7, a 1 ns step and release at 1.37 us, whose
-* figures were within 2e-5 % of reltol 1e-5; reltol 1e-3 lost one sample's range register
+* these tolerances and step, with a release at 0.87 us, moved no sample's figure by more than
+* 6e-4 % of gain (30 samples at tt, schematic) against abstol 1e-13, vntol 1e-7, a 1 ns step and
+* a release at 1.37 us, whose figures were within 2e-5 % of reltol 1e-5; reltol 1e-3 lost one
+* sample's range register
 .param reltol_run=1e-4
 .param maxstep=20n
 .param abstol_run=1e-12

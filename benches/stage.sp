@@ -66,7 +66,8 @@ cready ready 0 10f
 * found another solution under it
 .options klu
 * the late clock start and a 10 ns step moved no figure at tt by more than 1e-5 % FS or 0.01 mV
-* against a 2 ns step with clocks from the start, which was within 3e-4 % FS of a 0.2 ns step
+* against a 2 ns step with clocks from the start (extracted), and on the schematic a 2 ns step
+* was within 3e-4 % FS of a 0.2 ns step
 .param maxstep=10n
 .tran 0.2n {tstop} 0 {maxstep}
 .save v(vdd) v(phi1) v(phi2) v(gain) v(range) v(ready) v(vinp) v(vinn) v(voutp) v(voutn) i(vsup)

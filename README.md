@@ -331,7 +331,8 @@ CI runs `.ci/run`, which calls `make test`.
 
 signoff/pending lists every row not met and every part of the specification not built yet,
 each with its reason, and CI prints it. The real-number model, the logic's bench, reset test
-and flow, and their planted faults are not built yet, and noise misses its limit at one
+and flow, their planted faults, the drawn schematics of tgate and clkgen and the datasheet are
+not built yet, and noise misses its limit at one
 crossing outside the five corners (above).
 
 ## Documents

@@ -178,7 +178,8 @@ tt` with a 2 ns step, on the working tree before the layouts were committed.
 
 ## reltol 1e-3 lost a sample's range register
 
-To shorten gainerr, 30 samples at tt ran with reltol 1e-3, abstol 1e-12, vntol 1e-6 and a 5 ns
+To shorten gainerr, 30 samples at tt on the schematic (`signoff sim` with a copy of the deck,
+outside CI) ran with reltol 1e-3, abstol 1e-12, vntol 1e-6 and a 5 ns
 step. Sample 5 reported range x2 on a conversion that the gain pin put in x8, and its figures
 became the measure's failure values, while the same sample at reltol 1e-4 was normal. The
 same happened with the release of reset at 0.47 us and at 0.87 us, so the tolerance and not the
@@ -194,9 +195,16 @@ signoff/pending with its figure.
 
 ## KLU found another operating point in the offset bench
 
-With KLU as the linear solver in every simulation of both configurations, the offset bench's
-own test with a planted -3 mV source read 169.3 mV: the servoed operating point settled on
+With KLU as the linear solver in every simulation of both configurations (commit 5a8920a), the
+offset bench's own test with a planted -3 mV source read 169.3 mV in that commit's CI run, on
+the extracted cells: the servoed operating point settled on
 another solution, where Sparse 1.3 finds the right one. In gainerr at tt, KLU had given the
 same time points and figures as Sparse 1.3 in a third less CPU time. KLU is now set in the
 transient benches alone (stage, settle, gainerr), which start from a supply ramp, and the
 operating-point and small-signal benches keep Sparse 1.3.
+
+## make crossings stopped at its first miss
+
+The first `make crossings` ran its benches under `set -e`, so the noise miss at ss_lowrc
+ended the target before settle had run at any crossing. The target now runs every bench at
+every crossing, prints each miss and fails at the end if any row missed.
