@@ -51,6 +51,8 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/build.tcl
 	  { tail -30 build/layout/$*.log; echo "layout of $* failed"; exit 1; }
 	@test -s $@ || { tail -30 build/layout/$*.log; echo "no layout for $*"; exit 1; }
 
+build/layout/boost_n.gds build/layout/boost_p.gds: layout/boost.tcl
+
 # Magic's extraction, one device a finger, then the fingers of each device merged into one
 # device of nf fingers as the schematic draws it, every capacitor kept
 build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice layout/extract.toml
