@@ -6,8 +6,6 @@ BENCH ?= stage
 CORNER ?= tt
 
 LEAVES := ota_core boost_n boost_p cmfb bias tgate clkgen
-# leaves whose schematic is still typed out from a device list (xschem/NAME.cell)
-TYPED := tgate clkgen
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -17,8 +15,8 @@ MERGED := $(DRAWN:%=build/merged/%.spice)
 
 .SECONDARY: $(DRAWN:%=build/extracted/%.spice)
 
-.PHONY: all setup netlists layout schematics logic sim settle-halved stage-mismatch crossings gainerr-corners \
-  ota-gm offset-split layout-plot plot signoff check test clean
+.PHONY: all setup netlists layout logic sim settle-halved stage-mismatch crossings gainerr-corners \
+  ota-gm offset-split layout-plot plot flow signoff check test clean
 
 all: netlists logic
 
@@ -73,9 +71,6 @@ build/logic/gain_ctrl.spice: rtl/gain_ctrl.sv scripts/synth_logic.tcl scripts/lo
 	python3 scripts/logic_spice.py build/logic/gain_ctrl.json \
 	  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice gain_ctrl $@
 
-schematics:
-	for cell in $(TYPED); do python3 xschem/typeout.py xschem/$$cell.cell xschem/$$cell.sch || exit 1; done
-
 sim: all layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
@@ -112,6 +107,10 @@ ota-gm: all
 offset-split: all
 	signoff sim $(EXTRA) offset_split --corner tt --schematic --samples 30 --out build/signoff/offset_split
 
+# gain_ctrl through the stock OpenROAD flow at its slow and fast corners, into build/flow
+flow:
+	SIGNOFF_DIR= bash flow/run.sh
+
 # the drawn amplifier's layout as a small PNG for the README
 layout-plot: build/layout/ota_core.gds
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/ota_core.gds doc/plots/ota_core_layout.png 700
@@ -126,12 +125,7 @@ plot: setup all layout
 signoff: all layout
 	signoff run $(CONFIG)
 
-# every typed-out schematic must be the one its device list types out
 check: setup all
-	@for cell in $(TYPED); do \
-	  python3 xschem/typeout.py xschem/$$cell.cell build/typeout.sch && \
-	  cmp -s build/typeout.sch xschem/$$cell.sch || { echo "xschem/$$cell.sch differs from its .cell"; exit 1; }; \
-	done
 	python3 -m pytest -q tests
 
 test: all layout check

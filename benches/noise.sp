@@ -66,6 +66,11 @@ op
 let vocm1_mv = 1000*((v(voutp)+v(voutn))/2 - 0.9)
 echo "vocm_phase1_mv = $&vocm1_mv"
 noise v(charge) vinp_source dec 20 1k 20G
+set wr_singlescale
+set wr_vecnames
+setplot noise1
+let phase1_density = onoise_spectrum/8
+wrdata noise_phase1.dat phase1_density
 setplot noise2
 let sampling_out = onoise_total
 setplot const
@@ -77,6 +82,9 @@ op
 let vocm2_mv = 1000*((v(voutp)+v(voutn))/2 - 0.9)
 echo "vocm_phase2_mv = $&vocm2_mv"
 noise v(voutp, voutn) vinp_source dec 20 1k 20G
+setplot noise3
+let phase2_density = onoise_spectrum/8
+wrdata noise_phase2.dat phase2_density
 setplot noise4
 let amplifying_out = onoise_total
 

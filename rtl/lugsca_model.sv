@@ -1,0 +1,193 @@
+`timescale 1ns / 1ps
+
+module lugsca_model (
+    input  real  vinp,
+    input  real  vinn,
+    output real  voutp,
+    output real  voutn,
+    input  real  vcm,
+    input  logic phi1,
+    input  logic phi2,
+    input  logic gain,
+    input  logic rst_n,
+    output logic range,
+    output logic ready,
+    input  real  vdd,
+    input  real  vss
+);
+
+    // typical parameters, from the model bench's block runs at tt on the extracted cells; a
+    // parameter file named by +model_params replaces every one of them
+    real gain_db            = 108.68;   // ota dc gain at zero differential output
+    real fall_a2            = -0.1667;  // gain fall with output swing, 1/V^2
+    real fall_a4            = 0.6854;   // and 1/V^4
+    real tau1_ns            = 7.874;    // closed-loop dominant pole
+    real tau2_ns            = 0.1045;   // closed-loop second pole
+    real slew_v_per_us      = 88.81;    // differential output slew rate
+    real noise_sampling_uv  = 58.10;    // input-referred at x8, rms, phase 1 with its kT/C
+    real noise_amplifying_uv = 71.02;   // input-referred at x8, rms, phase 2
+
+    // capacitors of the sampling network, in fF
+    localparam real UNIT_FF = 250.0;
+    localparam real SAMPLING_FF = 8.0 * UNIT_FF;
+    localparam real FEEDBACK_FF = UNIT_FF;
+    localparam real SUMMING_PARASITIC_FF = 300.0;
+    localparam real BETA = FEEDBACK_FF / (SAMPLING_FF + FEEDBACK_FF + SUMMING_PARASITIC_FF);
+
+    // phase 2 is integrated in steps of STEP_NS until the output lies within SETTLED_V of its target
+    localparam real STEP_NS = 0.5;
+    localparam real SETTLED_V = 1e-7;
+
+    logic preset;
+    logic noise_on;
+    integer seed;
+
+    real a0;
+    real charge;     // sampled charge over the feedback unit, as an output voltage
+    real target;
+    real first;      // output of the dominant pole, which slews
+    real output_d;   // differential output, after the second pole
+
+    gain_ctrl control (
+        .phi1  (phi1),
+        .gain  (gain),
+        .rst_n (rst_n),
+        .x8    (range),
+        .ready (ready),
+        .preset(preset)
+    );
+
+    // parameters
+    initial begin : parameters
+        reg [8*64-1:0] path;
+        reg [8*32-1:0] name;
+        real value;
+        integer file, count, seen;
+
+        noise_on = 1'b1;
+        seed = 1;
+        if ($test$plusargs("model_noise=0")) noise_on = 1'b0;
+        if (!$value$plusargs("model_seed=%d", seed)) seed = 1;
+
+        if ($value$plusargs("model_params=%s", path)) begin
+            file = $fopen(path, "r");
+            if (file == 0) $fatal(1, "lugsca_model: cannot open %0s", path);
+            seen = 0;
+            while (!$feof(file)) begin
+                count = $fscanf(file, "%s %f\n", name, value);
+                if (count != 2) $fatal(1, "lugsca_model: unreadable line in %0s", path);
+                case (name)
+                    "gain_db":             begin gain_db = value;             seen = seen | 1;   end
+                    "fall_a2":             begin fall_a2 = value;             seen = seen | 2;   end
+                    "fall_a4":             begin fall_a4 = value;             seen = seen | 4;   end
+                    "tau1_ns":             begin tau1_ns = value;             seen = seen | 8;   end
+                    "tau2_ns":             begin tau2_ns = value;             seen = seen | 16;  end
+                    "slew_v_per_us":       begin slew_v_per_us = value;       seen = seen | 32;  end
+                    "noise_sampling_uv":   begin noise_sampling_uv = value;   seen = seen | 64;  end
+                    "noise_amplifying_uv": begin noise_amplifying_uv = value; seen = seen | 128; end
+                    default: $fatal(1, "lugsca_model: unknown parameter %0s", name);
+                endcase
+            end
+            $fclose(file);
+            if (seen != 255) $fatal(1, "lugsca_model: %0s lacks parameters (mask %0d)", path, seen);
+        end
+
+        if (tau1_ns <= 0.0 || tau2_ns <= 0.0 || slew_v_per_us <= 0.0 || gain_db <= 0.0)
+            $fatal(1, "lugsca_model: parameters out of range");
+        a0 = 10.0 ** (gain_db / 20.0);
+    end
+
+    function automatic real normal();
+        normal = $dist_normal(seed, 0, 1000000) / 1.0e6;
+    endfunction
+
+    // input the ota needs to hold a differential output v
+    function automatic real ota_input(input real v);
+        ota_input = v / a0 * (1.0 + fall_a2 * v * v + fall_a4 * v * v * v * v);
+    endfunction
+
+    function automatic real ota_input_slope(input real v);
+        ota_input_slope = (1.0 + 3.0 * fall_a2 * v * v + 5.0 * fall_a4 * v * v * v * v) / a0;
+    endfunction
+
+    // charge conservation at the summing nodes in phase 2: the sampled charge ends on the
+    // feedback unit, less what the ota's input holds on all the capacitance there
+    //   charge = v + ota_input(v) / beta
+    function automatic real settled_output(input real charge);
+        real v;
+        integer step;
+        v = charge;
+        for (step = 0; step < 6; step = step + 1)
+            v = v - (v + ota_input(v) / BETA - charge) / (1.0 + ota_input_slope(v) / BETA);
+        settled_output = v;
+    endfunction
+
+    // sampling at the end of phase 1; both phases' noise reaches the output with the gain of
+    // x8 in either range, because all eight units and the feedback unit take part in each
+    always @(negedge phi1) begin
+        if (!preset) begin
+            charge = (range ? 8.0 : 2.0) * (vinp - vinn);
+            if (noise_on)
+                charge = charge + 8.0e-6 * noise_sampling_uv * normal();
+        end
+    end
+
+    // amplifying phase: slewing, then the dominant pole, then the second pole
+    always @(posedge phi2) begin : amplify
+        real error, slew_time, slew_step, span;
+        if (!preset) begin
+            if (noise_on)
+                charge = charge + 8.0e-6 * noise_amplifying_uv * normal();
+            target = settled_output(charge);
+            slew_step = slew_v_per_us * 1.0e-3 * STEP_NS;
+            while (phi2 && rst_n && !preset) begin
+                #(STEP_NS);
+                error = target - first;
+                span = STEP_NS;
+                if (error > slew_v_per_us * 1.0e-3 * tau1_ns || -error > slew_v_per_us * 1.0e-3 * tau1_ns) begin
+                    slew_time = ((error > 0.0 ? error : -error) - slew_v_per_us * 1.0e-3 * tau1_ns)
+                                / (slew_v_per_us * 1.0e-3);
+                    if (slew_time >= STEP_NS) begin
+                        first = first + (error > 0.0 ? slew_step : -slew_step);
+                        span = 0.0;
+                    end else begin
+                        first = first + (error > 0.0 ? 1.0 : -1.0) * slew_v_per_us * 1.0e-3 * slew_time;
+                        span = STEP_NS - slew_time;
+                    end
+                end
+                if (span > 0.0)
+                    first = target - (target - first) * $exp(-span / tau1_ns);
+                output_d = first + (output_d - first) * $exp(-STEP_NS / tau2_ns);
+                if ((target - output_d < SETTLED_V) && (output_d - target < SETTLED_V)) begin
+                    first = target;
+                    output_d = target;
+                    disable amplify;
+                end
+            end
+        end
+    end
+
+    // output short in phase 1 and in preset
+    always @(posedge phi1 or posedge preset or negedge rst_n) begin
+        first = 0.0;
+        output_d = 0.0;
+    end
+
+    initial begin
+        first = 0.0;
+        output_d = 0.0;
+        charge = 0.0;
+        target = 0.0;
+    end
+
+    // the outputs cannot leave the supplies
+    always @(*) begin
+        voutp = vcm + output_d / 2.0;
+        voutn = vcm - output_d / 2.0;
+        if (voutp > vdd) voutp = vdd;
+        if (voutp < vss) voutp = vss;
+        if (voutn > vdd) voutn = vdd;
+        if (voutn < vss) voutn = vss;
+    end
+
+endmodule
