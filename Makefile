@@ -16,7 +16,7 @@ MERGED := $(DRAWN:%=build/merged/%.spice)
 .SECONDARY: $(DRAWN:%=build/extracted/%.spice)
 
 .PHONY: all setup netlists layout logic sim settle-halved stage-mismatch crossings gainerr-corners \
-  ota-gm offset-split layout-plot plot flow signoff check test clean
+  ota-gm offset-split layout-plot plot flow datasheet-plots signoff check test clean
 
 all: netlists logic
 
@@ -114,6 +114,18 @@ flow:
 # the drawn amplifier's layout as a small PNG for the README
 layout-plot: build/layout/ota_core.gds
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/ota_core.gds doc/plots/ota_core_layout.png 700
+
+# the datasheet's curves in doc/plots, from four bench runs kept in build/signoff/datasheet;
+# signoff sim runs corners in parallel unless told otherwise
+DATASHEET := build/signoff/datasheet
+
+datasheet-plots: setup all layout
+	signoff sim $(CONFIG) settle --corner tt,ss_hot -j 1 --out $(DATASHEET)/settle
+	signoff sim $(CONFIG) model_params --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 1 --out $(DATASHEET)/params
+	signoff sim $(CONFIG) model --corner tt -j 1 --out $(DATASHEET)/model
+	signoff sim $(CONFIG) noise --corner tt -j 1 --out $(DATASHEET)/noise
+	python3 scripts/plot_datasheet.py --settle $(DATASHEET)/settle --params $(DATASHEET)/params \
+	  --model $(DATASHEET)/model --noise $(DATASHEET)/noise --out doc/plots
 
 # the stage bench at tt and its waveform
 STAGE_TABLE := build/signoff/plot/spec/stage/tt/stage.dat

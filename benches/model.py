@@ -32,6 +32,8 @@ FAILURE = re.compile(r"error|timestep too small|aborted|no such vector|not found
 
 # the swing fit reaches past full scale's 0.8 V of differential output, and no further
 FIT_LIMIT_V = 1.0
+# the output swing ends where the ota's incremental gain falls below this
+SWING_GAIN_DB = 40.0
 # a phase margin above this is taken as this, which puts the second pole 115 times above the
 # crossover
 MARGIN_CAP_DEG = 89.5
@@ -176,6 +178,41 @@ def full_scale_gain(output, inputs):
     return min(gains)
 
 
+def swing_limit(output, inputs):
+    """The differential output at which the ota's incremental gain, taken between neighbouring
+    points of the sweep, falls to SWING_GAIN_DB, on the side where that comes first; the sweep's
+    own reach on a side where it never does, and zero where the gain beside zero output is
+    already below it."""
+    output = numpy.asarray(output, dtype=float)
+    inputs = numpy.asarray(inputs, dtype=float)
+    order = numpy.argsort(output)
+    output, inputs = output[order], inputs[order]
+    if len(output) < 3 or output[0] >= 0 or output[-1] <= 0:
+        raise ModelError("the swing sweep does not reach both sides of zero")
+    middles = (output[1:] + output[:-1]) / 2
+    rises = numpy.diff(inputs)
+    gains = numpy.full(len(rises), -numpy.inf)
+    rising = rises > 0
+    gains[rising] = 20 * numpy.log10(numpy.abs(numpy.diff(output)[rising]) / rises[rising])
+    limits = []
+    for side in (1, -1):
+        walk = [index for index in numpy.argsort(side * middles) if side * middles[index] > 0]
+        level = output.max() if side > 0 else -output.min()
+        previous = None
+        for index in walk:
+            if gains[index] < SWING_GAIN_DB:
+                if previous is None:
+                    level = 0.0
+                    break
+                share = (gains[previous] - SWING_GAIN_DB) / (gains[previous] - gains[index])
+                share = min(max(share, 0.0), 1.0)
+                level = abs(middles[previous] + share * (middles[index] - middles[previous]))
+                break
+            previous = index
+        limits.append(level)
+    return min(limits)
+
+
 def closed_loop_poles(crossover_hz, margin_deg):
     """Time constants of the closed loop whose open loop has an integrator crossing at
     crossover_hz and a second pole that leaves margin_deg of phase margin."""
@@ -198,6 +235,7 @@ def parameters(block_figures, swing):
     a2, a4, residual = fit_fall(swing[:, 1], swing[:, 2], gain)
     tau1, tau2 = closed_loop_poles(loop["x8_fc_mhz"] * 1e6, loop["x8_pm_deg"])
     gain_fs = full_scale_gain(swing[:, 1], swing[:, 2])
+    limit = swing_limit(swing[:, 1], swing[:, 2])
     return {
         "gain_db": ota["gain_db"],
         "fall_a2": a2,
@@ -207,6 +245,7 @@ def parameters(block_figures, swing):
         "slew_v_per_us": slew["slew_v_per_us"],
         "noise_sampling_uv": noise["phase1_uv"],
         "noise_amplifying_uv": noise["phase2_uv"],
+        "swing_v": limit,
     }, {
         "gain_fs_db": 20 * math.log10(gain_fs),
         "fit_residual_uv": residual * 1e6,

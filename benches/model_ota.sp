@@ -23,10 +23,13 @@ rp2b p2_b low_pin 100
 rpre pre low_pin 100
 rpreb pre_b high_pin 100
 
-* dc servos: the differential input holds the differential output at vtarget, and cmc holds
-* the output common mode at 0.9 V; both inductors open the loops for the ac gain
+* dc servos: cmc holds the output common mode at 0.9 V, and for the sweep the differential input
+* holds the differential output at vtarget; both inductors open the loops for the ac gain. The
+* differential servo is off for the gain at zero input, as in the ota bench, because a broken
+* ota can leave the two servos without an operating point
+.param sweep=0
 vtarget target 0 0
-bdrive drive 0 v = 0.05*tanh(20*(v(target) - (v(voutp)-v(voutn))))
+bdrive drive 0 v = sweep*0.05*tanh(20*(v(target) - (v(voutp)-v(voutn))))
 ldrive drive vdiff 1e12
 rdiff vdiff 0 1
 bin_p vinp_mid 0 v = v(vcm) + v(vdiff)/2
@@ -44,7 +47,9 @@ ac lin 1 10 10
 let gain_db = db(v(voutp) - v(voutn))
 echo "gain_db = $&gain_db"
 
-dc vtarget -1.2 1.2 0.2
+alterparam sweep=1
+reset
+dc vtarget -1.7 1.7 0.2
 let vod = v(voutp) - v(voutn)
 let vid = v(vinp) - v(vinn)
 let vocm = (v(voutp) + v(voutn))/2

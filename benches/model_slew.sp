@@ -28,7 +28,8 @@ vx8 x8 0 {vdd}
 vpreset preset_src 0 pwl(0 {vdd} 80n {vdd} 81n 0)
 rpreset preset_src preset 1k
 
-* a step beyond full scale, 1.2 V of differential output, so that the output slews if it can
+* a full-scale step, 0.8 V of differential output, whose steepest slope is taken as the slew
+* rate: the linear response would start at 100 V/us at tt, above what the ota delivers
 .param vstep=0.1
 vinp_source vinp 0 {0.7+vstep/2}
 vinn_source vinn 0 {0.7-vstep/2}
@@ -37,14 +38,16 @@ rinn vinn pin_inn 1k
 
 .options reltol=1e-4 method=gear
 .options klu
-.tran 0.05n 400n 0 0.2n
+* a 0.5 ns step and a stop at 300 ns gave a slew rate 0.8% below that of a 0.2 ns step to
+* 400 ns at tt (88.1 against 88.8 V/us), in 60% of the time
+.tran 0.1n 300n 0 0.5n
 
 .control
 run
 let vod = v(voutp) - v(voutn)
 let slope = deriv(vod)
-meas tran slope_max max slope from=110n to=400n
-meas tran vod_final find vod at=395n
+meas tran slope_max max slope from=110n to=295n
+meas tran vod_final find vod at=295n
 let slew_v_per_us = slope_max/1e6
 echo "slew_v_per_us = $&slew_v_per_us"
 echo "vod_final = $&vod_final"

@@ -53,8 +53,8 @@ lservo servo cmc 1e12
 
 * onoise_total is already an rms value
 * charge left on the summing nodes when p1 opens, referred to the output through cf:
-* cs is 2 pF, cf 0.25 pF and the estimated parasitic 0.3 pF a side
-.param cs=2p cf=0.25p cp=0.3p
+* cs is 2.4 pF, cf 0.3 pF and the estimated parasitic 0.3 pF a side
+.param cs=2.4p cf=0.3p cp=0.3p
 bcharge charge 0 v = ((cs+cf+cp)*(v(sum_p)-v(sum_n)) - 0.25*cs*(v(xsampler.bpa_p)-v(xsampler.bpa_n))
 + - 0.75*cs*(v(xsampler.bpb_p)-v(xsampler.bpb_n)) - cf*(v(voutp)-v(voutn)))/cf
 

@@ -19,16 +19,17 @@ module lugsca_model (
     // typical parameters, from the model bench's block runs at tt on the extracted cells; a
     // parameter file named by +model_params replaces every one of them
     real gain_db            = 108.68;   // ota dc gain at zero differential output
-    real fall_a2            = -0.1667;  // gain fall with output swing, 1/V^2
-    real fall_a4            = 0.6854;   // and 1/V^4
-    real tau1_ns            = 7.874;    // closed-loop dominant pole
-    real tau2_ns            = 0.1045;   // closed-loop second pole
-    real slew_v_per_us      = 88.81;    // differential output slew rate
-    real noise_sampling_uv  = 58.10;    // input-referred at x8, rms, phase 1 with its kT/C
-    real noise_amplifying_uv = 71.02;   // input-referred at x8, rms, phase 2
+    real fall_a2            = -0.02453; // gain fall with output swing, 1/V^2
+    real fall_a4            = 0.4513;   // and 1/V^4
+    real tau1_ns            = 7.861;    // closed-loop dominant pole
+    real tau2_ns            = 0.08176;  // closed-loop second pole
+    real slew_v_per_us      = 87.66;    // differential output slew rate
+    real noise_sampling_uv  = 52.45;    // input-referred at x8, rms, phase 1 with its kT/C
+    real noise_amplifying_uv = 68.74;   // input-referred at x8, rms, phase 2
+    real swing_v            = 1.549;    // differential output where the ota's gain falls to 40 dB
 
     // capacitors of the sampling network, in fF
-    localparam real UNIT_FF = 250.0;
+    localparam real UNIT_FF = 300.0;
     localparam real SAMPLING_FF = 8.0 * UNIT_FF;
     localparam real FEEDBACK_FF = UNIT_FF;
     localparam real SUMMING_PARASITIC_FF = 300.0;
@@ -85,14 +86,15 @@ module lugsca_model (
                     "slew_v_per_us":       begin slew_v_per_us = value;       seen = seen | 32;  end
                     "noise_sampling_uv":   begin noise_sampling_uv = value;   seen = seen | 64;  end
                     "noise_amplifying_uv": begin noise_amplifying_uv = value; seen = seen | 128; end
+                    "swing_v":             begin swing_v = value;             seen = seen | 256; end
                     default: $fatal(1, "lugsca_model: unknown parameter %0s", name);
                 endcase
             end
             $fclose(file);
-            if (seen != 255) $fatal(1, "lugsca_model: %0s lacks parameters (mask %0d)", path, seen);
+            if (seen != 511) $fatal(1, "lugsca_model: %0s lacks parameters (mask %0d)", path, seen);
         end
 
-        if (tau1_ns <= 0.0 || tau2_ns <= 0.0 || slew_v_per_us <= 0.0 || gain_db <= 0.0)
+        if (tau1_ns <= 0.0 || tau2_ns <= 0.0 || slew_v_per_us <= 0.0 || gain_db <= 0.0 || swing_v <= 0.0)
             $fatal(1, "lugsca_model: parameters out of range");
         a0 = 10.0 ** (gain_db / 20.0);
     end
@@ -139,6 +141,8 @@ module lugsca_model (
             if (noise_on)
                 charge = charge + 8.0e-6 * noise_amplifying_uv * normal();
             target = settled_output(charge);
+            if (target > swing_v) target = swing_v;
+            if (target < -swing_v) target = -swing_v;
             slew_step = slew_v_per_us * 1.0e-3 * STEP_NS;
             while (phi2 && rst_n && !preset) begin
                 #(STEP_NS);

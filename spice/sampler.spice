@@ -2,32 +2,33 @@
 .subckt sampler vinp vinn vcm sum_p sum_n voutp voutn p1 p1_b p1d p1d_b p1dx p1dx_b p2 p2_b p2x p2x_b
 + hold hold_b vdd vss
 
-* 11.03 um drawn is 11.18 um in the model, so 125 um2 at 2 fF/um2 gives 250 fF
+* 12.10 um drawn is 12.25 um in the model, so 150 um2 at 2 fF/um2 gives 300 fF. The units were
+* 250 fF until noise at 125 C missed its limit with slow transistors and low capacitors
 * group a, side p
-xcsa_p1 sum_p bpa_p sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
-xcsa_p2 sum_p bpa_p sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
+xcsa_p1 sum_p bpa_p sky130_fd_pr__cap_mim_m3_1 W=12.10 L=12.10 MF=1
+xcsa_p2 sum_p bpa_p sky130_fd_pr__cap_mim_m3_1 W=12.10 L=12.10 MF=1
 * group b, side p
-xcsb_p1 sum_p bpb_p sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
-xcsb_p2 sum_p bpb_p sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
-xcsb_p3 sum_p bpb_p sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
-xcsb_p4 sum_p bpb_p sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
-xcsb_p5 sum_p bpb_p sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
-xcsb_p6 sum_p bpb_p sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
+xcsb_p1 sum_p bpb_p sky130_fd_pr__cap_mim_m3_1 W=12.10 L=12.10 MF=1
+xcsb_p2 sum_p bpb_p sky130_fd_pr__cap_mim_m3_1 W=12.10 L=12.10 MF=1
+xcsb_p3 sum_p bpb_p sky130_fd_pr__cap_mim_m3_1 W=12.10 L=12.10 MF=1
+xcsb_p4 sum_p bpb_p sky130_fd_pr__cap_mim_m3_1 W=12.10 L=12.10 MF=1
+xcsb_p5 sum_p bpb_p sky130_fd_pr__cap_mim_m3_1 W=12.10 L=12.10 MF=1
+xcsb_p6 sum_p bpb_p sky130_fd_pr__cap_mim_m3_1 W=12.10 L=12.10 MF=1
 
 * group a, side n
-xcsa_n1 sum_n bpa_n sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
-xcsa_n2 sum_n bpa_n sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
+xcsa_n1 sum_n bpa_n sky130_fd_pr__cap_mim_m3_1 W=12.10 L=12.10 MF=1
+xcsa_n2 sum_n bpa_n sky130_fd_pr__cap_mim_m3_1 W=12.10 L=12.10 MF=1
 * group b, side n
-xcsb_n1 sum_n bpb_n sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
-xcsb_n2 sum_n bpb_n sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
-xcsb_n3 sum_n bpb_n sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
-xcsb_n4 sum_n bpb_n sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
-xcsb_n5 sum_n bpb_n sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
-xcsb_n6 sum_n bpb_n sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
+xcsb_n1 sum_n bpb_n sky130_fd_pr__cap_mim_m3_1 W=12.10 L=12.10 MF=1
+xcsb_n2 sum_n bpb_n sky130_fd_pr__cap_mim_m3_1 W=12.10 L=12.10 MF=1
+xcsb_n3 sum_n bpb_n sky130_fd_pr__cap_mim_m3_1 W=12.10 L=12.10 MF=1
+xcsb_n4 sum_n bpb_n sky130_fd_pr__cap_mim_m3_1 W=12.10 L=12.10 MF=1
+xcsb_n5 sum_n bpb_n sky130_fd_pr__cap_mim_m3_1 W=12.10 L=12.10 MF=1
+xcsb_n6 sum_n bpb_n sky130_fd_pr__cap_mim_m3_1 W=12.10 L=12.10 MF=1
 
 * feedback units
-xcf_p sum_p voutp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
-xcf_n sum_n voutn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
+xcf_p sum_p voutp sky130_fd_pr__cap_mim_m3_1 W=12.10 L=12.10 MF=1
+xcf_n sum_n voutn sky130_fd_pr__cap_mim_m3_1 W=12.10 L=12.10 MF=1
 
 * input switches, side p
 xina_p1 vinp bpa_p p1d p1d_b vdd vss tgate

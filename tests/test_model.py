@@ -215,7 +215,7 @@ def test_model_follows_its_charge_equation(tmp_path):
     found = model.x8_conversions(measure.load(str(tmp_path / "model.dat")))
     assert [round(conversion["vout"], 3) for conversion in found] == list(model.OUTPUTS)
     gain = 10 ** (100.0 / 20)
-    beta = 250 / (2000 + 250 + 300)
+    beta = 300 / (2400 + 300 + 300)
     for conversion in found:
         ideal = 8 * conversion["vin"]
         assert conversion["vout"] == pytest.approx(ideal / (1 + 1 / (gain * beta)), abs=2e-6)
@@ -229,3 +229,48 @@ def test_model_refuses_a_short_parameter_file(tmp_path):
     with pytest.raises(model.ModelError):
         run_tb(tmp_path, "model_tb", ["+stimulus=stimulus.txt", "+waveform=model.dat",
                                       "+model_params=params.txt", "+model_noise=0"])
+
+
+# output swing
+
+def stepped_sweep(positive_edge, negative_edge, inside_db=80.0, outside_db=20.0):
+    output = numpy.linspace(-1.8, 1.8, 19)
+    middles = (output[1:] + output[:-1]) / 2
+    gains = numpy.where((middles > positive_edge) | (middles < -negative_edge), outside_db, inside_db)
+    inputs = numpy.concatenate(([0.0], numpy.cumsum(numpy.diff(output) / 10 ** (gains / 20))))
+    return output, inputs
+
+
+def test_swing_limit_takes_the_nearer_side_in_either_order():
+    # 80 dB up to the midpoint 1.3 V, 20 dB from 1.5 V: 40 dB two thirds of the way
+    for positive, negative in ((1.4, 1.2), (1.2, 1.4)):
+        output, inputs = stepped_sweep(positive, negative)
+        assert model.swing_limit(output, inputs) == pytest.approx(1.1 + 0.2 * 2 / 3, abs=1e-9)
+
+
+def test_swing_limit_scales_with_the_sweep():
+    output, inputs = stepped_sweep(1.6, 1.6)
+    assert model.swing_limit(output, inputs) == pytest.approx(1.5 + 0.2 * 2 / 3, abs=1e-9)
+    output, inputs = stepped_sweep(5.0, 5.0)
+    assert model.swing_limit(output, inputs) == pytest.approx(1.8)
+
+
+def test_swing_limit_of_a_dead_ota_and_a_short_sweep():
+    output, inputs = stepped_sweep(0.0, 0.0)
+    assert model.swing_limit(output, inputs) == 0.0
+    with pytest.raises(model.ModelError):
+        model.swing_limit(output[output > 0.1], inputs[output > 0.1])
+
+
+def test_model_clips_at_its_swing(tmp_path):
+    _, table = model.stimulus(1.8)
+    lines = table.splitlines()
+    # the +0.8 V conversion asks for 2.4 V instead, beyond the 1.6 V swing of the parameter file
+    lines[3] = " ".join(lines[3].split()[:1] + ["0.85", "0.55"])
+    (tmp_path / "stimulus.txt").write_text("\n".join(lines) + "\n")
+    shutil.copy(os.path.join(CASES, "model_params.txt"), tmp_path / "params.txt")
+    run_tb(tmp_path, "model_tb", ["+stimulus=stimulus.txt", "+waveform=model.dat",
+                                  "+model_params=params.txt", "+model_noise=0"])
+    found = model.x8_conversions(measure.load(str(tmp_path / "model.dat")))
+    assert found[1]["vout"] == pytest.approx(1.6, abs=1e-6)
+    assert found[2]["vout"] == pytest.approx(-0.8, abs=1e-3)
