@@ -159,9 +159,12 @@ case, its severity, the fix taken and the bench, row or run that covers it.
        (scripts/merge_fingers.py), every capacitor kept. gainerr runs both ranges in one
        transient; stage starts its clocks six periods before reset is released; the steps and
        tolerances of stage, settle and gainerr were chosen by recorded comparisons (the
-       decks' comments); gain_tied_low reruns the stage at tt alone.
-     - The CPU times in the README against 842afb0's on the same machine, and the per-bench
-       budget in doc/ci_budget.md.
+       decks' comments); gain_tied_low reruns the stage at tt alone. The model bench runs
+       six x8 conversions from an early release, about 55 s a corner at tt, and its planted
+       fault booster_tail_open fails model_gain, a row on the bench model_params, which runs
+       only the model's block runs (about 25 s a corner).
+     - The CPU times in the README against 842afb0's on the same machine, the per-bench
+       budget in doc/ci_budget.md, and booster_tail_open caught in CI.
    * - 18
      - Giving msource_diode 10 um fingers would make the 20:1 mirror 24:1 and cost 27 mV of
        the top headroom at ss_cold.
@@ -184,7 +187,10 @@ case, its severity, the fix taken and the bench, row or run that covers it.
        flow's telling slack.
      - minor
      - The fault cascode_via_missing builds with ``make -B build/layout/ota_core.gds``;
-       ``make check`` loops over tgate and clkgen alone; the minimum reset time stays at 11.4 us (README, Ports), so no startup bench with loads was needed; summing_coupling is
-       judged at tt; the flow is not built yet.
-     - cascode_via_missing failing LVS in CI; the README's notes; the flow's rows stand in
-       signoff/pending.
+       tgate and clkgen are drawn now, so no leaf has a device list and ``make check`` runs
+       the tests alone; the minimum reset time stays at 11.4 us (datasheet, Timing), so no
+       startup bench with loads was needed; summing_coupling is judged at tt; the flow prints
+       setup and hold slack at both corners, and its slack_ns is their worst, hold at the
+       fast corner.
+     - cascode_via_missing failing LVS in CI; the datasheet's notes; logic_slack in CI, with
+       the flow bench's four slacks beside it.

@@ -20,8 +20,8 @@ complete the stage.
  phi1, phi2, gain, rst_n --- gain_ctrl --- clkgen --- switch gates;   range, ready --- SAR
 ```
 
-Each side samples the tap on eight 250 fF units (2 pF) in phase 1. In phase 2 the bottom
-plates of the two sides are shorted and the charge moves onto one 250 fF feedback unit, so
+Each side samples the tap on eight 300 fF units (2.4 pF) in phase 1. In phase 2 the bottom
+plates of the two sides are shorted and the charge moves onto one 300 fF feedback unit, so
 the differential gain is Cs/Cf and the tap's common mode is rejected. In x2 only group A
 samples the tap, and group B holds its bottom plates at vcm, so the feedback factor and the
 settling are the same in both ranges.
@@ -32,124 +32,187 @@ The five leaves of the amplifier and its bias (ota_core, boost_n, boost_p, cmfb,
 drawn, and every row below is judged on their extraction: Magic's capacitance-only extraction
 (`signoff extract`), with the fingers of each device merged back into one device of nf fingers
 by scripts/merge_fingers.py, every capacitor kept. tgate, clkgen, the sampler and the mapped
-gain_ctrl are still schematic. The extracted columns come from the CI run of commit 644f77b at 10:35 UTC
-(`.ci/run` in a clean clone with an empty HOME, 8 cores; its run at 11:07 gave the same
-figures), whose verdicts were SIGNOFF OPEN for
-signoff/lugsca.toml, with every row that has a figure met and the parts not built yet open in
-signoff/pending, and SIGNOFF PASS for signoff/lugsca_ota.toml. The schematic columns are the CI
-runs of commit 842afb0 on the same machine in the same session (three, with the same figures),
-the last commit before the layouts,
-with junction areas and estimated wire loads. tt is 1.8 V and 27 C, and the worst corner is
-named beside each figure.
+gain_ctrl are schematic. The extracted columns come from the CI run of commit bd8ecce at 13:10
+UTC (`.ci/run` in a clean clone with an empty HOME, 8 cores), whose verdicts were SIGNOFF PASS
+for signoff/lugsca.toml, with all 25 rows met and the four planted faults caught, and SIGNOFF
+PASS for signoff/lugsca_ota.toml. The schematic columns are the CI runs of commit 842afb0, the
+last commit before the layouts, with junction areas and estimated wire loads and with sampling
+units of 250 fF where bd8ecce has 300 fF. tt is 1.8 V and 27 C, and the worst corner is named
+beside each figure.
 
 | row | limit | schematic, tt | schematic, worst | extracted, tt | extracted, worst | met |
 |---|---|---|---|---|---|---|
 | ota_gain | at least 85 dB | 106.6 | 102.53 (ff_hot) | 108.7 | 103.24 (ff_hot) | yes |
-| x8_pm | at least 60 deg | 89.58 | 87.433 (ff_hot) | 89.26 | 86.879 (ff_hot) | yes |
-| x2_pm | at least 60 deg | 91.53 | 89.011 (ff_hot) | 91.17 | 88.459 (ff_hot) | yes |
-| cm_pm | at least 45 deg | 83 | 82.327 (ss_cold) | 82.57 | 82.133 (ss_cold) | yes |
-| boost_n_pm | at least 45 deg | 72.8 | 71.853 (ss_cold) | 66.23 | 64.694 (ss_cold) | yes |
-| boost_p_pm | at least 45 deg | 66.66 | 65.876 (ff_cold) | 53.7 | 52.056 (ff_hot) | yes |
-| boost_n_cm_pm | at least 45 deg | 60.65 | 57.677 (ff_hot) | 51.04 | 49.361 (ff_hot) | yes |
-| boost_p_cm_pm | at least 45 deg | 65.78 | 64.464 (ff_hot) | 60.81 | 58.577 (ff_hot) | yes |
+| x8_pm | at least 60 deg | 89.58 | 87.433 (ff_hot) | 89.42 | 87.024 (ff_hot) | yes |
+| x2_pm | at least 60 deg | 91.53 | 89.011 (ff_hot) | 91.80 | 89.013 (ff_hot) | yes |
+| cm_pm | at least 45 deg | 83 | 82.327 (ss_cold) | 82.80 | 82.364 (ss_cold) | yes |
+| boost_n_pm | at least 45 deg | 72.8 | 71.853 (ss_cold) | 66.22 | 64.676 (ss_cold) | yes |
+| boost_p_pm | at least 45 deg | 66.66 | 65.876 (ff_cold) | 53.38 | 51.537 (ff_hot) | yes |
+| boost_n_cm_pm | at least 45 deg | 60.65 | 57.677 (ff_hot) | 51.05 | 49.372 (ff_hot) | yes |
+| boost_p_cm_pm | at least 45 deg | 65.78 | 64.464 (ff_hot) | 60.80 | 58.549 (ff_hot) | yes |
 | startup | at most 10 us | 0.03652 | 0.052992 (ss_hot, ramp 0) | 0.04637 | 0.063097 (ss_cold, ramp 0) | yes |
 | startup_off | at most 1 % | 6.424e-06 | 7.7672e-05 (ss_hot, ramp 1) | 6.162e-06 | 7.5095e-05 (ss_hot, ramp 100) | yes |
-| settling | at most 200 ns | 70.6 | 94.35 (ss_hot) | 71.44 | 94.51 (ss_hot) | yes |
-| noise, 125 C | at most 120 uV | 102.5 | 106.87 (ff_cold) | 108.5 | 112.98 (ff_cold) | yes |
-| gain_error_x8 | within 0.5%, 3 sigma of 30 samples | -0.1048 / +0.08789 | tt only | -0.1043 / +0.0915 | tt only | yes |
-| gain_error_x2 | within 0.5%, 3 sigma of 30 samples | -0.1149 / +0.1002 | tt only | -0.1143 / +0.1048 | tt only | yes |
-| output_cm | within 30 mV | 4.024 | 10.154 (ss_cold) | -5.622 | -11.853 (ff_hot) | yes |
+| settling | at most 200 ns | 70.6 | 94.35 (ss_hot) | 71.28 | 94.76 (ss_hot) | yes |
+| noise, 125 C | at most 120 uV | 102.5 | 106.87 (ff_cold) | 102.3 | 106.64 (ff_cold) | yes |
+| gain_error_x8 | within 0.5%, 3 sigma of 30 samples | -0.1048 / +0.08789 | tt only | -0.0954 / +0.0835 | tt only | yes |
+| gain_error_x2 | within 0.5%, 3 sigma of 30 samples | -0.1149 / +0.1002 | tt only | -0.1046 / +0.0956 | tt only | yes |
+| output_cm | within 30 mV | 4.024 | 10.154 (ss_cold) | -5.650 | -11.937 (ff_hot) | yes |
 | power | at most 5 mW | 1.368 | tt only | 1.376 | tt only | yes |
-| function_typ | at most 0.5 % FS | 0.004462 | tt only | 0.003748 | tt only | yes |
-| function | at most 0.5 % FS | 0.004462 | 0.011002 (ss_hot) | 0.003748 | 0.010537 (ss_hot) | yes |
+| function_typ | at most 0.5 % FS | 0.004462 | tt only | 0.003377 | tt only | yes |
+| function | at most 0.5 % FS | 0.004462 | 0.011002 (ss_hot) | 0.003377 | 0.009823 (ss_hot) | yes |
 | ota_offset (own row) | at most 1.5 mV, sigma of 30 samples | 1.134 | tt only | 1.385 | tt only | yes |
-| model_agreement | at most 0.1% FS | none | none | none | none | no, the model is not built |
-| sfdr (stretch) | at least 72 dB | none | none | none | none | not measured, gates nothing |
-| logic_bench | no failures | none | none | none | none | no, not built |
-| logic_reset | no unknown outputs | none | none | none | none | no, not built |
-| logic_slack | no negative slack | none | none | none | none | no, not built |
-| logic_route | no violations | none | none | none | none | no, not built |
+| model_agreement | at most 0.1% FS | none | none | 0.00113 | 0.00376 (ff_hot) | yes |
+| sfdr (stretch) | at least 72 dB | none | none | 82.22 | 80.36 (ff_hot) | yes, gates nothing |
+| model_gain (own row) | at least 85 dB | none | none | 108.7 | 103.24 (ff_hot) | yes |
+| logic_bench | no failures | none | none | 0 of 648 checks | tt only | yes |
+| logic_reset | no unknown outputs | none | none | 0 of 178 outputs | tt only | yes |
+| logic_slack | no negative slack | none | none | 0.1436 ns (hold, fast) | tt only | yes |
+| logic_route | no violations | none | none | 0 | tt only | yes |
 
-In signoff/lugsca_ota.toml the drawn amplifier meets ota_gain at every corner with the same
-figures as above, and the project's row summing_coupling gives 0 fF from either summing node
-to its own output (at most 0.3 fF): the extraction holds no capacitor between vinn and voutp or
-between vinp and voutn in ota_core. The sampler's wiring stays schematic and is not covered.
-The gain errors are mean plus or minus 3 sigma of 30 mismatch samples at tt. Noise is
-estimated from .noise of both phases at 125 C and includes kT/C of the sampling and amplifying
-phases, because ngspice has no periodic noise analysis.
+The model rows compare the real-number model with the transistors, with the five drawn leaves
+extracted, and sfdr is the model's alone. The logic rows judge RTL and the mapped gain_ctrl in
+Icarus and gain_ctrl routed by the stock OpenROAD flow, and signoff lists them at tt because
+their benches run once. In signoff/lugsca_ota.toml the drawn amplifier meets ota_gain at every
+corner with the same figures as above, and the project's row summing_coupling gives 0 fF from
+either summing node to its own output (at most 0.3 fF): the extraction holds no capacitor
+between vinn and voutp or between vinp and voutn in ota_core. The sampler's wiring stays
+schematic and is not covered. The gain errors are mean plus or minus 3 sigma of 30 mismatch
+samples at tt. Noise is estimated from .noise of both phases at 125 C and includes kT/C of the
+sampling and amplifying phases, because ngspice has no periodic noise analysis.
 
 The extraction costs the booster loops most of their margin: boost_p_pm falls from 65.9 to
-52.1 degrees and boost_n_cm_pm from 57.7 to 49.4 degrees at their worst corners, as the
-boosters' outputs and the cascode gates carry their wiring. Both stay above 45 degrees. Noise
-rises by about 6 uV at every corner, to 113.0 uV at ff_cold, and the output common mode's worst
-moves to ff_hot (-11.9 mV).
+51.5 degrees and boost_n_cm_pm from 57.7 to 49.4 degrees at their worst corners, as the
+boosters' outputs and the cascode gates carry their wiring. Both stay above 45 degrees. The
+extracted cells raised noise by about 6 uV at every corner (113.0 uV at ff_cold in the CI run of
+commit 644f77b), and the sampling units of 300 fF brought it back to 106.6 uV. The output
+common mode's worst is at ff_hot (-11.9 mV).
 
 ## Mismatch
 
 | run | view | figure |
 |---|---|---|
-| gainerr, 30 samples at tt (CI) | extracted | x8 -0.104% to +0.091%, x2 -0.114% to +0.105% |
-| gainerr, 30 samples at ss_cold (`make gainerr-corners`) | extracted | x8 -0.108% to +0.101%, x2 -0.118% to +0.112% |
-| gainerr, 30 samples at ff_hot (`make gainerr-corners`) | extracted | x8 -0.111% to +0.075%, x2 -0.121% to +0.090% |
-| gainerr, 30 samples at tt (CI of 842afb0) | schematic | x8 -0.105% to +0.088%, x2 -0.115% to +0.100% |
-| ota_offset, 30 samples at tt (CI) | extracted | 1.38 mV sigma |
+| gainerr, 30 samples at tt (CI of bd8ecce) | extracted | x8 -0.095% to +0.084%, x2 -0.105% to +0.096% |
+| gainerr, 30 samples at ss_cold (`make gainerr-corners`) | extracted | x8 -0.097% to +0.094%, x2 -0.106% to +0.106% |
+| gainerr, 30 samples at ff_hot (`make gainerr-corners`) | extracted | x8 -0.101% to +0.068%, x2 -0.111% to +0.082% |
+| gainerr, 30 samples at tt (CI of 842afb0, 250 fF units) | schematic | x8 -0.105% to +0.088%, x2 -0.115% to +0.100% |
+| ota_offset, 30 samples at tt (CI of bd8ecce) | extracted | 1.38 mV sigma |
 | ota_offset, 30 samples at ss_cold, ss_hot, ff_cold, ff_hot | extracted | 1.39 to 1.40 mV sigma (worst ff_cold) |
 | ota_offset, 30 samples at tt (CI of 842afb0) | schematic | 1.13 mV sigma |
 
-The gain error ranges are mean plus or minus 3 sigma. The ss_cold, ff_hot and corner offset
-runs are `make gainerr-corners` and `signoff sim signoff/lugsca.toml offset --corner
-ss_cold,ss_hot,ff_cold,ff_hot --samples 30`, run once outside CI on the working tree of commit
-7b3b629, whose cells and decks these two benches share with the CI run. With the same seeds
-the extracted netlist draws each device's mismatch in another order than the schematic, so the
-30 samples are another set: the offset's 1.38 mV against 1.13 mV lies within the spread that
-two sets of 30 give (about 13% of sigma each), and the nominal offset of the extracted OTA is
-1.5 nV. The offset's split by device group (`make offset-split`) runs on the schematic alone.
+The gain error ranges are mean plus or minus 3 sigma. `make gainerr-corners` ran on the working
+tree of commit bd8ecce at 13:37 UTC. The corner offset runs are `signoff sim
+signoff/lugsca.toml offset --corner ss_cold,ss_hot,ff_cold,ff_hot --samples 30` on the working
+tree of commit 7b3b629, whose OTA, bias and offset deck are those of bd8ecce (the offset bench
+holds no sampler). With the same seeds the extracted netlist draws each device's mismatch in
+another order than the schematic, so the 30 samples are another set: the offset's 1.38 mV
+against 1.13 mV lies within the spread that two sets of 30 give (about 13% of sigma each), and
+the nominal offset of the extracted OTA is 1.5 nV. The offset's split by device group (`make
+offset-split`) runs on the schematic alone.
 
-The stage is not autozeroed and its offset is not trimmed. In the gainerr samples of the CI
-run, the x8 output offset is 15.9 mV rms over 30 samples at tt (-37.3 to +17.6 mV); the gain
-errors exclude it, as the plus and minus conversions cancel it. It must be removed above this
-IP, for example by the SAR's offset calibration.
+The stage is not autozeroed and its offset is not trimmed. In the gainerr samples of the CI run
+of commit bd8ecce, the x8 output offset is 15.5 mV rms over 30 samples at tt (-36.3 to +17.2
+mV); the gain errors exclude it, as the plus and minus conversions cancel it. It must be
+removed above this IP, for example by the SAR's offset calibration.
 
 `make stage-mismatch` runs the stage bench with five mismatch seeds at ss_cold, outside CI
-(extracted, working tree of commit 7b3b629):
+(extracted, working tree of commit bd8ecce):
 
 | seed | output offset, x8 | output offset, x2 | error beyond the offset | output common mode, worst | power |
 |---|---|---|---|---|---|
 | nominal | -0.0 mV | +0.0 mV | 0.0033 % FS | -1.5 mV | 0.96 mW |
-| 1 | -10.6 mV | -10.6 mV | 0.0387 % FS | -12.6 mV | 0.92 mW |
-| 2 | -0.4 mV | -0.3 mV | 0.0337 % FS | +4.9 mV | 0.87 mW |
-| 3 | +12.0 mV | +12.0 mV | 0.0130 % FS | -9.5 mV | 0.92 mW |
-| 4 | +17.5 mV | +17.5 mV | 0.0171 % FS | -2.2 mV | 0.95 mW |
-| 5 | -19.7 mV | -19.7 mV | 0.0229 % FS | -1.3 mV | 1.02 mW |
+| 1 | -10.4 mV | -10.4 mV | 0.0364 % FS | -12.6 mV | 0.92 mW |
+| 2 | -0.4 mV | -0.3 mV | 0.0316 % FS | +4.8 mV | 0.87 mW |
+| 3 | +11.7 mV | +11.7 mV | 0.0152 % FS | -9.5 mV | 0.92 mW |
+| 4 | +17.1 mV | +17.1 mV | 0.0158 % FS | -2.2 mV | 0.95 mW |
+| 5 | -19.3 mV | -19.3 mV | 0.0205 % FS | -1.3 mV | 1.02 mW |
 
 The error beyond each range's own offset (swing_error_pct_fs) stays under 0.04% FS in every
 seed, so the full-scale conversions show no sign of a cascode entering triode at ss_cold under
 mismatch, which would cost several percent (design review, finding 1). The whole error, offset
-included, reaches 1.24% FS in the seed with 19.7 mV of offset. The schematic's five seeds
-(commit 19e8309) gave under 0.024% FS beyond the offset and a worst common mode of 10.2 mV;
-the extracted netlist draws other samples, as above.
+included, reaches 1.22% FS in the seed with 19.3 mV of offset. The schematic's five seeds
+(commit 19e8309, 250 fF units) gave under 0.024% FS beyond the offset and a worst common mode
+of 10.2 mV; the extracted netlist draws other samples, as above.
 
 ## Crossings
 
 `make crossings` runs each block's shortest bench once beyond the five corners, on the
-extracted cells (working tree of commit 7b3b629; settle again with its final deck): ff at
-125 C on 1.7 V, and two corners of the project's own in diag/lugsca_extra.toml, which CI does
-not run, where the passives' corner crosses the transistors'.
+extracted cells (working tree of commit bd8ecce, at 13:37 UTC): ff at 125 C on 1.7 V, and two
+corners of the project's own in diag/lugsca_extra.toml, which CI does not run, where the
+passives' corner crosses the transistors'.
 
-| figure | limit | ff_hot at 1.7 V | ss, low R and C, -40 C, 1.7 V | ff, high R and C, 125 C, 1.9 V |
+| figure | limit | ff_hot at 1.7 V | ss, low R and C, 125 C (noise) or -40 C, 1.7 V | ff, high R and C, 125 C, 1.9 V |
 |---|---|---|---|---|
 | ota_gain | at least 85 dB | 98.0 dB | 105.4 dB | 105.6 dB |
-| worst phase margin (loop) | at least 45 deg | 54.3 deg (boost_p) | 55.4 deg (boost_n_cm) | 50.5 deg (boost_n_cm) |
-| x8_pm | at least 60 deg | 87.1 deg | 91.4 deg | 88.5 deg |
-| startup, ramp_us 0 | at most 10 us | 0.061 us | 0.062 us | 0.054 us |
+| worst phase margin (loop) | at least 45 deg | 53.8 deg (boost_p) | 55.4 deg (boost_n_cm) | 50.5 deg (boost_n_cm) |
+| x8_pm | at least 60 deg | 87.3 deg | 91.9 deg | 88.6 deg |
+| startup, ramp_us 0 | at most 10 us | 0.060 us | 0.062 us | 0.047 us |
 | startup_off | at most 1% | 5.2e-5 % | 3.3e-6 % | 7.5e-5 % |
-| noise at 125 C | at most 120 uV | 115.6 uV | **123.7 uV, missed** | 96.5 uV |
-| settling | at most 200 ns | 55.4 ns | 60.9 ns | 84.7 ns |
+| noise at 125 C | at most 120 uV | 108.9 uV | 116.4 uV | 91.1 uV |
+| settling | at most 200 ns | 55.1 ns | 60.4 ns | 84.5 ns |
 
-Noise misses its limit with slow transistors and low resistors and capacitors, at 125 C and
-1.7 V: the smaller units raise the sampling phase's kT/C to 79.1 uV and the amplifying phase
-gives 95.0 uV. The design is not changed yet, and the case stands in signoff/pending with its
-figure (doc/failures.md).
+With sampling units of 250 fF, noise missed its limit with slow transistors and low resistors
+and capacitors (123.7 uV: 79.1 uV of the sampling phase and 95.0 uV of the amplifying phase,
+working tree of commit 7b3b629). The units are now 300 fF (2.4 pF of sampling capacitance a
+side), which brings the case to 116.4 uV (71.7 and 91.7 uV) and leaves the gain and the
+feedback factor as they were (doc/failures.md). CI does not run this corner, since a sixth
+corner would run every row again; `make crossings` keeps it as a recorded run.
+
+## Model and logic
+
+rtl/lugsca_model.sv is a real-number SystemVerilog model of the whole stage with the top
+level's ports, the real gain_ctrl inside, for the chip's simulations (datasheet, Real-number
+model). The command bench model (benches/model.py) takes its parameters from block runs at each
+corner through the configured cells, so the drawn leaves are their extraction: the OTA's gain
+and its fall over a DC sweep of its differential output, the x8 loop's crossover and phase
+margin, the slew rate of one full-scale conversion and the noise of both phases. It then runs
+six x8 conversions (0, +0.8, -0.8, +0.4, -0.25 and +0.6 V) on the transistors and on the model
+in Icarus with one stimulus, and prints model_agreement's figure, the worst difference of the
+settled outputs, and the model's SFDR from 4096 conversions of a coherent sine at 1.6 V
+peak-to-peak. model_params runs the block runs alone, for the project's row model_gain (at least
+85 dB, the specification's bound on the OTA), which the planted fault booster_tail_open fails:
+the NMOS booster's tail bias mistyped in spice/ota.spice drops the gain to 73 dB at tt and to
+36 dB at ss_hot and ff_hot.
+
+| corner | model_agreement | sfdr | model_gain | swing | tau1 | SR |
+|---|---|---|---|---|---|---|
+| tt | 0.0011 % FS | 82.2 dB | 108.7 dB | 1.55 V | 7.86 ns | 87.7 V/us |
+| ss_cold | 0.0012 % FS | 83.5 dB | 107.7 dB | 1.47 V | 9.22 ns | 69.3 V/us |
+| ss_hot | 0.0030 % FS | 81.0 dB | 105.1 dB | 1.37 V | 9.85 ns | 74.1 V/us |
+| ff_cold | 0.0015 % FS | 83.2 dB | 110.8 dB | 1.70 V | 6.10 ns | 104.4 V/us |
+| ff_hot | 0.0038 % FS | 80.4 dB | 103.2 dB | 1.42 V | 5.58 ns | 119.2 V/us |
+
+The first three columns are the CI run of commit bd8ecce, and the parameters are from `signoff
+sim signoff/lugsca.toml model` at the five corners on the same commit (datasheet, Real-number
+model, for all of them). The model's settled outputs lie within 61 uV of the transistors' at
+every corner, against the 1.6 mV that 0.1% of full scale allows, and both settle fully within
+phase 2. The SFDR is set by the model's noise floor. The model bench takes about 58 s of CPU a
+corner and model_params about 25 s.
+
+benches/logic_tb.sv checks the model and gain_ctrl in Icarus: the range latency of three phi1
+edges in both directions, ready after reset, reset asserted mid-run, a gain pin moved 0.2 ns
+before and after a phi1 edge (the range must follow on the third or fourth edge and move once),
+and each conversion's output against the range reported for it, with noise off and on.
+benches/logic_reset_tb.sv starts every input and register unknown, asserts rst_n, and counts
+unknown or floating outputs at each phi1 edge after it, on the RTL and on the gate-level netlist
+with the kit's standard-cell Verilog models. flow/run.sh takes gain_ctrl through the stock
+OpenROAD flow (sky130hd) with phi1 at 2 MHz, the loads of clkgen's inputs, input and output
+delays and the gain pin as an asynchronous input, and times the routed design in OpenSTA at the
+kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with 5% derates. The
+planted fault sync_stage_dropped loads the range register from the first synchroniser stage and
+fails logic_bench.
+
+| figure | value (CI run of commit bd8ecce) |
+|---|---|
+| logic bench | 0 failures of 648 checks, with noise off and on |
+| reset test | 0 unknown of 178 outputs checked (89 on the RTL, 89 on the gates) |
+| setup slack, slow and fast | 97.92 ns and 99.14 ns |
+| hold slack, slow and fast | 0.594 ns and 0.144 ns |
+| routing, antenna and DRC violations | 0 |
+
+The flow uses the kit's ss 100 C 1.60 V and ff -40 C 1.95 V libraries, since the kit has no
+125 C Liberty. x8, preset and ready are budgeted to settle within 100 ns of phi1 rising, so
+setup shows 98 ns of slack, and hold at the fast corner is the telling figure. The logic bench
+and the reset test take about 2 s, and the flow about 80 s of CPU.
 
 ## Layout
 
@@ -182,18 +245,18 @@ out) fails LVS.
 
 | run | commit | started (UTC) | wall time | CPU time (user and system) |
 |---|---|---|---|---|
-| schematic | 842afb0 | 08:30 | 13.3 min | 4763 s |
-| schematic | 842afb0 | 10:42 | 22.8 min | 8001 s |
-| schematic | 842afb0 | 11:15 | 21.7 min | 7750 s |
-| extracted | 644f77b | 10:35 | 6.5 min | 1864 s |
-| extracted | 644f77b | 11:07 | 6.5 min | 1980 s |
+| schematic | 842afb0 | 13:13 | 21.9 min | 6625 s |
+| model, logic and flow in | bd8ecce | 13:10 | 10.3 min | 2330 s |
 
 Each is `.ci/run` under `/usr/bin/time` in a clean clone with an empty HOME, on this machine (8
-cores) in one session, run alone. The machine's speed moved over the session: 842afb0's three
-runs give the same figures and spread by 68%, and the stage bench alone at tt took 66 s at
-10:15 and 77 s at 11:40. Against 842afb0's fastest run, commit 644f77b takes 0.39 and 0.42 of
-its CPU time; against the two runs beside it in time, 0.23 to 0.26. LUGSCA architecture
-(Verification) holds CI to 0.4 of 842afb0's CPU time once the layout is in.
+cores) in this session. The two ran side by side, bd8ecce within the first half of 842afb0's
+run, so they shared the cores for that time. Commit bd8ecce, with the drawn cells extracted,
+the model, the logic bench and the flow, takes 0.35 of 842afb0's CPU time, against the 0.6 that
+LUGSCA architecture (Verification) allows once the model and the flow are in; on a 2-core
+machine of the slower kind this is about 2330 s x 3 / 2, some 58 minutes of CI's 120. In the
+previous session on this machine 842afb0 took 4763, 8001 and 7750 s in three runs with the same
+figures, so its CPU time moves with the machine's state by more than half; against its fastest
+run bd8ecce takes 0.49.
 
 Each bench alone at tt on the extracted cells, one `signoff sim signoff/lugsca.toml BENCH
 --corner tt` under `/usr/bin/time` with nothing else running: stage, settle, startup and
@@ -243,33 +306,15 @@ follows them rather than gm.
 ![stage bench at tt](doc/plots/stage_tt.png)
 
 The plot is the stage bench at tt on the extracted cells (`make plot`, with scripts/plot_stage.py
-reading the bench's own table), on commit 644f77b's design. Circles are the gain times the
+reading the bench's own table), on commit bd8ecce's design. Circles are the gain times the
 sampled input of each judged conversion, at the instant the output is read. The stage bench
 starts the clocks six periods before reset is released.
 
 ## Ports
 
-| port | direction | description |
-|---|---|---|
-| vinp, vinn | input | sense tap, from 0 V to vdd, driven through at most 1 kohm |
-| voutp, voutn | output | 1.6 V differential full scale, common mode 0.9 V, 1 pF each |
-| vcm | input | 0.9 V reference, at most 500 ohm behind 20 pF |
-| phi1, phi2 | input | two-phase non-overlapping clocks, 2 MHz, CMOS levels, at least 8 ns non-overlap |
-| gain | input | 1 selects x8, 0 selects x2 |
-| rst_n | input | asynchronous reset, active low, held low for at least 11.4 us after vdd passes 1.7 V |
-| range | output | 1 while the conversion in phase 2 was taken in x8 |
-| ready | output | high from the third rising edge of phi1 after reset is released |
-| vdd, vss | supply | 1.7 to 1.9 V |
-
-The output is valid at the end of phase 2 while ready is high, and the SAR samples it there.
-The gain pin passes a two-flop synchroniser and the range register, all clocked on the rising
-edge of phi1, so a range change applies from the third phi1 edge after the pin moves, and the
-range output tells which range each conversion used.
-
-The minimum reset time is 10 us for the bias to start, which is the startup row's limit, and
-1.4 us for the preset to bring the outputs and the CMFB capacitors to their nominal charge.
-While rst_n is low, clkgen holds p1 on and p2 off and the CMFB is preset. The stage bench
-releases reset at exactly the minimum time at every corner, so the function rows cover it.
+The ports, the operating conditions, the timing of reset, ready and range, and the application
+notes are in the datasheet, doc/datasheet.md, with the electrical characteristics over the five
+corners and the main curves.
 
 ## Blocks
 
@@ -287,19 +332,23 @@ releases reset at exactly the minimum time at every corner, so the function rows
 | lugsca | spice/lugsca.spice | top level: ota, sampler, bias, clkgen and gain_ctrl |
 | gain_ctrl | rtl/gain_ctrl.sv | synchroniser, range register, ready and the preset request, mapped by Yosys onto sky130_fd_sc_hd |
 
-ota_core, boost_n, boost_p, cmfb and bias are drawn xschem schematics, each the file that is
-edited: supplies at the top and bottom, the two halves mirrored about a centre line, and the
-reason for each size beside its device. tgate and clkgen are still typed out from the device
-list beside them (xschem/NAME.cell) by xschem/typeout.py, and `make check` fails when the two
-differ. The netlists are written by xschem in the build. gain_ctrl is synthesised by
-scripts/synth_logic.tcl and written as calls of the kit's standard cells by
-scripts/logic_spice.py, so ngspice simulates the cells' transistors. The five drawn leaves have
-a layout each (layout/NAME.tcl), and the stage's benches simulate their extraction.
+All seven leaves are drawn xschem schematics, each the file that is edited, with the reason for
+each size beside its device. ota_core, boost_n, boost_p, cmfb and bias have their supplies at
+the top and bottom and their two halves mirrored about a centre line. clkgen is drawn at
+transistor level in gate groups, the phase logic on the left and the seven driver groups on the
+right, and keeps its estimated wire loads on their nets. tgate and clkgen were typed out from
+device lists before; netgen matches each drawing against the old netlist ('Circuits match
+uniquely.', 4 and 206 devices) and their device parameters are identical. The netlists are
+written by xschem in the build. gain_ctrl is synthesised by scripts/synth_logic.tcl and written
+as calls of the kit's standard cells by scripts/logic_spice.py, so ngspice simulates the cells'
+transistors. ota_core, boost_n, boost_p, cmfb and bias have a layout each (layout/NAME.tcl), and
+the stage's benches simulate their extraction.
 
 ## Use
 
-The project needs these tools on PATH: ngspice 45, xschem, Magic, Yosys, Python 3 with pip, GNU
-make, patch, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from
+The project needs these tools on PATH: ngspice 45, xschem, Magic, Netgen, Yosys, Icarus Verilog,
+OpenROAD with KLayout, Python 3 with pip, GNU make, patch, and `signoff`, the project's sign-off
+command, as well as OpenROAD-flow-scripts in FLOW_HOME (default /opt/orfs/flow). Only a last line of SIGNOFF PASS from
 `signoff run` is signed off. SIGNOFF OPEN means that every item that failed stands in
 signoff/pending, and is not a sign-off. The kit is read from PDK_ROOT (default /opt/pdk).
 
@@ -321,22 +370,23 @@ leaves. These runs stay outside CI, and their results are recorded above:
 | `make crossings` | ota, loops, startup, noise and settle at ff_hot on 1.7 V and at the two crossing corners of diag/lugsca_extra.toml |
 | `make gainerr-corners` | gainerr with 30 mismatch samples at ss_cold and ff_hot |
 | `make stage-mismatch` | the stage with five mismatch seeds at ss_cold |
-| `make settle-halved` | settle with half its maximum step (71.62 ns at tt against 71.44 ns, extracted, commit 644f77b) |
+| `make settle-halved` | settle with half its maximum step (71.56 ns at tt against 71.28 ns, extracted, commit bd8ecce) |
 | `make ota-gm`, `make offset-split` | the input pair's gm and the offset's split by device group, on the schematic (device probes) |
 | `make layout-plot` | the PNG of ota_core's layout |
+| `make flow` | gain_ctrl through the stock OpenROAD flow into build/flow, as the flow bench runs it |
+| `make datasheet-plots` | settle, model_params, model and noise runs, and the datasheet's curves from them |
 
 CI runs `.ci/run`, which calls `make test`.
 
 ## Open items
 
 signoff/pending lists every row not met and every part of the specification not built yet,
-each with its reason, and CI prints it. The real-number model, the logic's bench, reset test
-and flow, their planted faults, the drawn schematics of tgate and clkgen and the datasheet are
-not built yet, and noise misses its limit at one
-crossing outside the five corners (above).
+each with its reason, and CI prints it. Every part of the specification is built, every row
+is met, and the list is empty.
 
 ## Documents
 
+- doc/datasheet.md, the stage's reference manual.
 - doc/design_review.rst, the review of the plan and what covers each finding.
 - doc/failures.md, the design failures met so far with their causes and fixes.
 - doc/ci_budget.md, CI's CPU time by bench and the settings that set it.

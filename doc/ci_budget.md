@@ -19,17 +19,25 @@ cells, and what CI runs of it.
 | fault startup_open | bias redrawn, startup at 5 corners | | 40 s |
 | fault gain_tied_low | stage at tt | | 78 s |
 | fault cascode_via_missing | ota_core drawn again, LVS | | 5 s |
+| model | 5 corners | 58 s (four block runs, the short stage, two Icarus runs) | 290 s |
+| model_params | 5 corners | 25 s | 125 s |
+| fault booster_tail_open | model_params at 5 corners | | 125 s |
+| flow | once | 79 s | 79 s |
+| logic | once | 2 s | 2 s |
+| fault sync_stage_dropped | make logic, then logic | | 5 s |
 | signoff/lugsca_ota.toml | DRC, LVS, extraction, ota, coupling | 33.7 s | 34 s |
 | layouts and extraction | five leaves | 19.7 s | 20 s |
-| Python tests | measures, merge, coupling, offset benches | 26.9 s | 27 s |
+| Python tests | measures, merge, coupling, offset benches, model, logic, flow, plots | 54 s | 54 s |
 | netlists, logic, packages | | | about 10 s |
-| total | | | 2024 s |
+| total | | | 2680 s |
 
-The whole CI run of commit 644f77b took 1864 s and 1980 s of CPU in two runs, and the three
-runs of commit 842afb0 took 4763, 8001 and 7750 s, all on this machine in one session (README,
-CI time). Stage, settle, startup and gainerr alone were measured at 11:40 UTC, the rest at
-09:38, and the machine's speed moved by about 15% between such times, so the estimate is a
-guide to the split rather than a sum.
+The whole CI run of commit bd8ecce, which adds the model, the logic bench and the flow, took
+2330 s of CPU beside 6625 s for commit 842afb0 on this machine in one session (README, CI
+time); the table's sum is an estimate from single runs, each measured alone, and the model and
+model_params rows are from `signoff sim` runs of the five corners together. Before them, commit
+644f77b took 1864 s and 1980 s. Stage, settle, startup and gainerr alone were measured at 11:40
+UTC in the previous session, the rest at 09:38, and the machine's speed moved by about 15%
+between such times, so the estimate is a guide to the split rather than a sum.
 
 ## Where the time went, and what was changed
 
@@ -50,6 +58,10 @@ comparison is in the deck's comment.
 - stage, settle and gainerr use KLU as ngspice's linear solver.
 - The fault gain_tied_low reruns function_typ (the stage at tt) instead of settling at five
   corners.
+- The model's planted fault, booster_tail_open, fails model_gain on the bench model_params,
+  which runs only the block runs, instead of a row of the model bench with its short stage.
+- The model's slew run stops at 300 ns with a 0.5 ns step instead of 400 ns with 0.2 ns: the
+  slew rate moved by 0.8% in 60% of the time (the deck's comment).
 
 gainerr's 31 runs are about half of the whole. Each run spends about 7 s in ngspice's
 expansion of the kit's subcircuits and parameters before its transient starts, and the

@@ -190,8 +190,12 @@ release was the cause. gainerr keeps reltol 1e-4 (bench comment).
 `make crossings` on the extracted cells gave noise of 123.7 uV at ss transistors with low
 resistors and capacitors, 125 C and 1.7 V, against 120 uV: 79.1 uV of the sampling phase, as
 the units are smaller, and 95.0 uV of the amplifying phase. The other crossings met every row
-that their benches print. The design is not changed yet, and the case stands in
-signoff/pending with its figure.
+that their benches print. The sampling and feedback units were raised from 250 to 300 fF
+(spice/sampler.spice), which keeps the gain and the feedback factor. With a copy of the
+working tree of commit 005a187, `signoff sim diag/lugsca_extra.toml noise --corner ss_lowrc`
+gave 119.1 uV with 280 fF units and 116.4 uV with 300 fF units, and at the five corners the
+worst noise fell from 113.0 to 106.6 uV (ff_cold) while settling at ss_hot moved from 94.5 to
+94.8 ns.
 
 ## KLU found another operating point in the offset bench
 
@@ -208,3 +212,49 @@ operating-point and small-signal benches keep Sparse 1.3.
 The first `make crossings` ran its benches under `set -e`, so the noise miss at ss_lowrc
 ended the target before settle had run at any crossing. The target now runs every bench at
 every crossing, prints each miss and fails at the end if any row missed.
+
+## The gain sweep's servo read 36 dB of AC gain
+
+The first swing deck of the model's block runs held the differential output with a servo
+through a 1e12 H inductor into a node tied to ground by 1e12 ohm. At 10 Hz the inductor's
+6e13 ohm against that resistor still fed 1.6% of the output back, so the AC gain read 62.8
+(36 dB) at every point of the sweep instead of 108.7 dB (`signoff sim` of the deck at tt,
+extracted). The node is now tied to ground by 1 ohm, which the inductor's DC short drives
+and which grounds the servo at the AC frequency.
+
+## The slew run lost its output common mode
+
+The first slewing conversion of the model's block runs started from the operating point with
+the CMFB not preset. Its capacitors took the charge that gmin gave them, the outputs' common
+mode fell to 0.46 V in phase 2 with voutn at 0.06 V, and the differential output settled 1.2%
+low (0.790 V for 0.8 V) at tt. The deck now holds preset high through the operating point and
+releases it before phi1 falls, as the stage does after reset, and the output settles to
+0.79994 V.
+
+## The booster fault first stopped the gain sweep
+
+With the NMOS booster's tail bias mistyped, the first swing deck (reltol 1e-6, vntol 1e-12,
+the sweep before the gain) found no operating point and the model's block runs stopped, so the
+fault would have been caught by a crash rather than by the gain. The deck now takes the OTA's
+small-signal gain first and sweeps at the default tolerances, which gave the same swing data to
+1e-13 V on the clean design, and under the fault it prints 52.4 dB against the row's 85 dB.
+
+## The logic bench's swing limits were not the OTA's
+
+The logic bench first judged conversions past full scale against each output staying within
+0.30 to 1.50 V, and the model clipped only at the supplies, so 28 checks failed (x8 of 0.2 V
+gave 1.70 and 0.10 V). The OTA's swing sweep at tt shows its incremental gain above 40 dB out to
+1.54 V of differential output (0.13 and 1.67 V a side). The model now clips at that swing,
+swing_v, which its block runs measure at each corner, and the bench's limits are 0.05 and 1.75 V.
+
+## The booster fault went uncaught where the swing sweep stopped
+
+The first run of the planted fault booster_tail_open (`signoff run signoff/lugsca.toml --only
+faults` on the working tree of commit 005a187) reported it not caught: the model's block runs
+stopped at four corners, once because the swing measure refused an OTA with less than 40 dB of
+gain and once because the sweep found no operating point, and a run that gives no value is an
+error rather than a row going from pass to fail. The swing measure now reports a swing of zero
+for such an OTA, the sweep's differential servo is off for the gain at zero input, and the sweep
+runs from -1.7 to +1.7 V in 0.2 V steps, which leaves out the zero-output point where the
+broken OTA's operating point was not found at ss_hot. Under the fault the gain reads 73.3, 73.5,
+36.9, 73.2 and 36.2 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot.

@@ -1,0 +1,217 @@
+# LUGSCA x2/x8 switched-capacitor gain stage
+
+LUGSCA is a fully differential switched-capacitor gain stage on SKY130 for a power-management
+chip. It amplifies a divided battery-voltage or shunt-current sense tap by 2 or 8, selected by a
+pin, and drives the 1 pF sampling array of the chip's SAR ADC at a 0.9 V common mode. In x8 a
+0.5 V output step settles to 0.02% within 95 ns at the slowest corner, at a 2 MHz conversion
+rate, from 1.7 to 1.9 V and from -40 to 125 C.
+
+The amplifier is a folded-cascode OTA whose NMOS and PMOS cascodes are each held by a booster
+amplifier (gain boosting, as in the thesis Design of Operational Amplifier for Pipelined Analog
+to Digital Converter, sections 4.4 to 4.6), with a switched-capacitor CMFB. A self-biased beta
+multiplier with start-up biases every block. The sampling network uses bottom-plate sampling
+on cap_mim_m3_1 units and transmission-gate switches.
+
+## Function
+
+```
+ vinp --[TG p1d]--+-- A: 2 x Cs --+                  +--- Cf ---+
+                  +-- B: 6 x Cs --+ sum_p -----------|-        +|--- voutp --- 1 pF
+          [TG p2] bottom-plate short                 |   ota    |
+                  +-- B: 6 x Cs --+ sum_n -----------|+        -|--- voutn --- 1 pF
+ vinn --[TG p1d]--+-- A: 2 x Cs --+                  +--- Cf ---+
+ vcm ---[TG p1] summing nodes, output short, CMFB refresh       bias --- every bias current
+ phi1, phi2, gain, rst_n --- gain_ctrl --- clkgen --- switch gates;   range, ready --- SAR
+```
+
+In phase 1 (phi1 high) each side samples the tap on eight 300 fF units (2.4 pF) while the summing
+nodes and the outputs are held at vcm. The input switches open 2.5 ns after the summing-node
+switches, so the charge that the input switches release does not enter the sampled charge. In phase 2 the bottom
+plates of the two sides are shorted and the charge moves onto one 300 fF feedback unit a side,
+so the differential gain is Cs/Cf and the tap's common mode is rejected. In x2 only group A (two
+units) samples the tap and group B holds its bottom plates at vcm, so the feedback factor, the
+settling and the output noise are the same in both ranges. The output is valid at the end of
+phase 2.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vinp, vinn | input | sense tap, from 0 V to vdd, driven through at most 1 kohm |
+| voutp, voutn | output | 1.6 V differential full scale (plus and minus 0.8 V), common mode 0.9 V, 1 pF each |
+| vcm | input | 0.9 V reference, at most 500 ohm behind 20 pF |
+| phi1, phi2 | input | two-phase non-overlapping clocks, 2 MHz, CMOS levels, at least 8 ns non-overlap |
+| gain | input | 1 selects x8, 0 selects x2; asynchronous, synchronised on phi1 |
+| rst_n | input | asynchronous reset, active low |
+| range | output | 1 while the conversion in progress is taken in x8 |
+| ready | output | high from the third rising edge of phi1 after reset is released |
+| vdd, vss | supply | 1.7 to 1.9 V |
+
+## Operating conditions
+
+| condition | minimum | typical | maximum |
+|---|---|---|---|
+| supply vdd | 1.7 V | 1.8 V | 1.9 V |
+| temperature | -40 C | 27 C | 125 C |
+| conversion rate (phi1 period) | | 2 MHz | 2 MHz |
+| phase 1 and phase 2 high time | 229 ns | | |
+| tap source impedance | | | 1 kohm |
+| load on each output | | 1 pF | 1 pF |
+| vcm | | 0.9 V | |
+
+The five corners are tt (1.8 V, 27 C), ss_cold and ss_hot (slow transistors, high resistors and
+capacitors, 1.7 V, -40 and 125 C) and ff_cold and ff_hot (fast transistors, low resistors and
+capacitors, 1.9 V, -40 and 125 C).
+
+## Electrical characteristics
+
+Each cell gives the least value, the value at tt and the greatest value over the five corners
+(for start-up, over the three supply ramps as well). The schematic column is the CI run of
+commit 842afb0, the last before the layouts, with estimated wire loads. The extracted column is
+the CI run of commit bd8ecce, in which ota_core, boost_n, boost_p, cmfb and bias are
+simulated from Magic's capacitance-only extraction of their layouts and the sampler, tgate,
+clkgen and gain_ctrl from their schematics. The model column is the real-number model in the
+same run, whose OTA gain is its block run's (the project's row model_gain). The schematic column
+predates the sampling units' change from 250 to 300 fF, which moved noise, settling and the gain
+errors. Gain errors are mean minus and plus 3 sigma of 30 mismatch samples at tt, and noise is
+estimated from .noise of both phases with kT/C included, because ngspice has no periodic noise
+analysis. The table is written by scripts/datasheet_table.py from the two runs' values.csv.
+
+| characteristic | conditions | limit | schematic | extracted | model |
+|---|---|---|---|---|---|
+| OTA DC gain | 0.9 V output common mode | 85 dB min | 102.5 / 106.6 / 109.3 | 103.2 / 108.7 / 110.8 | 103.2 / 108.7 / 110.8 |
+| x8 loop phase margin | amplifying phase | 60 deg min | 87.43 / 89.58 / 93.13 | 87.02 / 89.42 / 93.38 | - |
+| x2 loop phase margin | amplifying phase | 60 deg min | 89.01 / 91.53 / 100.3 | 89.01 / 91.8 / 102.1 | - |
+| OTA common-mode loop phase margin | amplifying phase | 45 deg min | 82.33 / 83 / 83.29 | 82.36 / 82.8 / 83.16 | - |
+| NMOS booster loop phase margin |  | 45 deg min | 71.85 / 72.8 / 74.66 | 64.68 / 66.22 / 68.91 | - |
+| PMOS booster loop phase margin |  | 45 deg min | 65.88 / 66.66 / 68.24 | 51.54 / 53.38 / 56.87 | - |
+| NMOS booster common-mode phase margin |  | 45 deg min | 57.68 / 60.65 / 66.35 | 49.37 / 51.05 / 55.06 | - |
+| PMOS booster common-mode phase margin |  | 45 deg min | 64.46 / 65.78 / 66.52 | 58.55 / 60.8 / 62.56 | - |
+| bias start-up time | ramps of 0, 1 and 100 us | 10 us max | 0 / 0.03652 / 0.05299 | 0 / 0.04637 / 0.0631 | - |
+| start-up branch current | of the reference current | 1 % max | 5.312e-06 / 6.424e-06 / 7.767e-05 | 4.997e-06 / 6.162e-06 / 7.51e-05 | - |
+| x8 settling, 0.5 V step to 0.02% | 1 pF load a side | 200 ns max | 52.46 / 70.6 / 94.35 | 51.75 / 71.28 / 94.76 | - |
+| input-referred noise, x8 | 125 C, both phases | 120 uV max | 99.84 / 102.5 / 106.9 | 99.47 / 102.3 / 106.6 | - |
+| x8 gain error | tt, mean and 3 sigma of 30 | +-0.5 % max | -0.1048 to +0.08789 | -0.09536 to +0.08351 | - |
+| x2 gain error | tt, mean and 3 sigma of 30 | +-0.5 % max | -0.1149 to +0.1002 | -0.1046 to +0.09558 | - |
+| output common mode less 0.9 V | end of each phase 2 | +-30 mV max | -9.392 / 4.024 / 10.15 | -11.94 / -5.65 / -1.46 | - |
+| supply power | 2 MHz, tt | 5 mW max | 1.368 | 1.376 | - |
+| worst settled output error | x8 and x2, from power-up | 0.5 % FS max | 0.003833 / 0.004462 / 0.011 | 0.002934 / 0.003377 / 0.009823 | - |
+| OTA input offset, sigma | tt, 30 samples | 1.5 mV max | 1.134 | 1.385 | - |
+| model against transistors, x8 | settled outputs | 0.1 % FS max | - | - | 0.001126 / 0.001126 / 0.003763 |
+| SFDR at 1.6 Vpp differential | model, coherent sine | 72 dB min (stretch) | - | - | 80.36 / 82.22 / 83.49 |
+
+The output offset is not cancelled: over the 30 mismatch samples of the extracted CI run the x8
+output offset is 15.5 mV rms (-36.3 to +17.2 mV) at tt. The gain errors above exclude it.
+
+## Timing
+
+| parameter | value |
+|---|---|
+| reset pulse after vdd passes 1.7 V | 11.4 us minimum (10 us bias start-up limit and 1.4 us preset) |
+| ready after reset release | third rising edge of phi1 |
+| range after a change of the gain pin | third rising edge of phi1 (fourth if the pin moves within the synchroniser's setup) |
+| output valid | end of phase 2, while ready is high |
+| input sampled | falling edge of phi1, plus 2.5 ns |
+
+While rst_n is low, clkgen holds p1 on and p2 off and the CMFB is preset, so the outputs sit at
+vcm and no conversion is reported. gain_ctrl clocks its two synchroniser flops and the range
+register on the rising edge of phi1, and range tells the SAR which range each conversion used.
+After routing by the stock OpenROAD flow (flow/run.sh), gain_ctrl meets timing at the kit's
+slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with 5% derates, in the CI run
+of commit bd8ecce:
+
+| figure | slow | fast |
+|---|---|---|
+| setup slack | 97.92 ns | 99.14 ns |
+| hold slack | 0.594 ns | 0.144 ns |
+| routing, antenna and DRC violations | 0 | 0 |
+
+x8, preset and ready are constrained to settle within 100 ns of the rising edge of phi1 (an
+output delay of 400 ns), which leaves 130 ns before phi1 falls, so setup shows 98 ns of slack
+rather than the period's 499 ns. The loads are clkgen's gate capacitance on x8 (27 fF with
+wiring) and preset (19 fF), and 15 fF on ready. The gain pin and rst_n are asynchronous and
+have false paths into their first flops.
+
+## Typical characteristics
+
+![x8 settling](plots/settling_x8.png)
+
+![OTA gain against output swing](plots/ota_gain_swing.png)
+
+![x8 loop gain](plots/loop_gain_x8.png)
+
+![input-referred noise density](plots/noise_density.png)
+
+![model against transistors](plots/model_vs_transistors.png)
+
+![model spectrum](plots/model_spectrum.png)
+
+The curves are drawn by `make datasheet-plots` (scripts/plot_datasheet.py) from the settle
+bench at tt and ss_hot, the model_params bench at the five corners, the model bench at tt and
+the noise bench at tt and 125 C, each a `signoff sim` run of commit bd8ecce with the five drawn
+leaves extracted. The layout is ota_core's GDS as layout/ota_core.tcl draws it.
+
+![ota_core layout](plots/ota_core_layout.png)
+
+## Real-number model
+
+rtl/lugsca_model.sv models the whole stage for the chip's simulations, with the top level's
+ports (the analog pins as real) and the real gain_ctrl inside. At the falling edge of phi1 it
+samples G (vinp - vinn), with G of 8 or 2 by the range register, and adds the sampling phase's
+noise. At the rising edge of phi2 it adds the amplifying phase's noise and solves charge
+conservation at the summing nodes for the settled output v,
+
+    G (vinp - vinn) + noise = v + vid(v) / beta,   vid(v) = v / A0 (1 + a2 v^2 + a4 v^4)
+
+where vid is the OTA's static input for an output v and beta = Cf / (Cs + Cf + Cp) with Cs of
+2.4 pF, Cf of 300 fF and Cp of 300 fF. The settled value is limited to the OTA's swing. Through
+phase 2 the output slews at SR until it lies within
+SR tau1 of the settled value, then follows the dominant closed-loop pole tau1 and the second pole
+tau2, in steps of 0.5 ns. Both phases' noise is a seeded Gaussian draw, referred to the output
+with the x8 gain in either range. The outputs are reset to vcm in phase 1 and held at vcm while
+preset is high. Plusargs: +model_params=FILE (a parameter file), +model_noise=0, +model_seed=N.
+
+The model bench (benches/model.py, a command bench) takes every parameter from block runs at
+each corner: A0 from the OTA's small-signal gain at 0.9 V output common mode, a2 and a4 fitted
+to the OTA's static input over a DC sweep of its differential output (to 1.0 V), the swing where
+the incremental gain of the same sweep (to 1.7 V) falls to 40 dB, tau1 and tau2
+from the x8 loop's crossover and phase margin (a margin above 89.5 degrees is taken as 89.5),
+SR from the steepest output slope of one full-scale conversion (0.8 V), and the noise of both phases from
+the noise bench's deck at the corner's temperature. It then runs six x8 conversions (0, +0.8,
+-0.8, +0.4, -0.25, +0.6 V) on the transistors, with the five drawn leaves extracted, and on the
+model, and compares the settled outputs.
+
+| corner | A0 | gain at 0.8 V | a2 (1/V2) | a4 (1/V4) | swing | tau1 | tau2 | SR | noise, phase 1 | noise, phase 2 | agreement | SFDR |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 108.7 dB | 103.0 dB | -0.0245 | 0.451 | 1.55 V | 7.86 ns | 0.082 ns | 87.7 V/us | 52.5 uV | 68.7 uV | 0.0011 % FS | 82.2 dB |
+| ss_cold | 107.7 dB | 102.7 dB | -0.025 | 0.382 | 1.47 V | 9.22 ns | 0.082 ns | 69.3 V/us | 48.5 uV | 57.6 uV | 0.0012 % FS | 83.5 dB |
+| ss_hot | 105.1 dB | 84.9 dB | -0.728 | 4.93 | 1.37 V | 9.85 ns | 0.087 ns | 74.1 V/us | 62.5 uV | 77.4 uV | 0.0030 % FS | 81.0 dB |
+| ff_cold | 110.8 dB | 108.8 dB | 0.0237 | 0.101 | 1.70 V | 6.10 ns | 0.185 ns | 104.4 V/us | 43.7 uV | 63.1 uV | 0.0015 % FS | 83.2 dB |
+| ff_hot | 103.2 dB | 88.4 dB | -0.251 | 2.33 | 1.42 V | 5.58 ns | 0.325 ns | 119.2 V/us | 61.5 uV | 87.1 uV | 0.0038 % FS | 80.4 dB |
+
+The parameters come from `signoff sim signoff/lugsca.toml model` at the five corners on commit
+bd8ecce, with the drawn leaves extracted. The gain at 0.8 V is the lower of the incremental gains
+at plus and minus 0.8 V, and the swing at ff_cold is the sweep's own reach, since the gain stays
+above 40 dB out to 1.7 V there. Noise here is at each corner's own temperature; the noise row is
+held at 125 C. The model's
+SFDR is set by its own noise floor (4096 conversions of a coherent sine of 127 cycles, noise on):
+the gain's fall with swing puts the third harmonic about 89 dB below the signal at ss_hot and
+further below at the other corners, estimated from a2 and a4. The model leaves out: the
+output offset and every mismatch, charge injection and clock feedthrough, the CMFB's dynamics
+and the output common mode (it holds vcm exactly), the boosters' pole-zero doublet as a separate
+slow term, the input tracking through the tap's source impedance, the supply's effect beyond the
+corner's parameters, and the shape of the output's approach to its swing. Its noise is white from conversion to
+conversion; the flicker noise of the sinks appears only in the rms values it draws.
+
+## Application notes
+
+- The output offset of the OTA (1.38 mV rms input-referred at tt, extracted) reaches the output
+  multiplied by about ten and is not cancelled in this IP. It must be removed above it, for
+  example by the SAR's offset calibration.
+- A range change applies from the third phi1 edge after the gain pin moves. Judge each
+  conversion by the range output, not by the pin.
+- The output is valid only at the end of phase 2; in phase 1 both outputs are shorted to vcm.
+- vcm must be held within 500 ohm and 20 pF of decoupling, because the summing-node and output
+  switches return the sampled charge to it every period.
+- Noise figures are estimates from .noise of each phase held static, with kT/C of both phases,
+  and not a periodic noise analysis.
