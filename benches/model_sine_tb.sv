@@ -1,8 +1,5 @@
 `timescale 1ns / 1ps
 
-// A coherent sine through the stage model in x8, each conversion's output read as phi2 falls and
-// written one a line.
-//   +samples=N +cycles=M +amplitude=V (differential input, peak) +output=FILE
 module model_sine_tb;
 
     real vinp, vinn, voutp, voutn, vcm, vdd, vss;
@@ -58,7 +55,7 @@ module model_sine_tb;
         vinn = 0.7 - amplitude / 2.0 * $sin(phase);
     end
 
-    // outputs of the ready conversions
+    // settled output of each ready x8 conversion, read as phi2 falls
     initial begin : record
         reg [8*256-1:0] path;
         integer file, count;

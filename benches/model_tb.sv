@@ -1,11 +1,5 @@
 `timescale 1ns / 1ps
 
-// Drives the stage model with the clocks of the stage benches and with the stimulus that the model
-// bench wrote for the transistor run as well, and writes the waveform as a table in ngspice's
-// wrdata form, one row a nanosecond.
-//   +stimulus=FILE   first line: period_ns release_ns stop_ns vdd gain
-//                    then: time_ns vinp vinn, the inputs from that time on
-//   +waveform=FILE   the table written
 module model_tb;
 
     real vinp, vinn, voutp, voutn, vcm, vdd, vss;
@@ -25,7 +19,7 @@ module model_tb;
         .range(range), .ready(ready), .vdd(vdd), .vss(vss)
     );
 
-    // stimulus
+    // stimulus: period_ns release_ns stop_ns vdd gain, then time_ns vinp vinn for each change
     initial begin : read_stimulus
         reg [8*256-1:0] path;
         integer file, count;
@@ -87,7 +81,7 @@ module model_tb;
         end
     end
 
-    // waveform
+    // waveform, in the columns of the stage benches' wrdata tables, one row a nanosecond
     initial begin : record
         reg [8*256-1:0] path;
         integer file;

@@ -134,35 +134,32 @@ module lugsca_model (
         end
     end
 
-    // amplifying phase: slewing, then the dominant pole, then the second pole
+    // amplifying phase: slewing, then the dominant pole, then the second pole. The output slews
+    // while its distance from the target exceeds slew * tau1, where the dominant pole's own slope
+    // would pass the slew rate.
     always @(posedge phi2) begin : amplify
-        real error, slew_time, slew_step, span;
+        real slew, reach, distance, direction, slewing, span;
         if (!preset) begin
             if (noise_on)
                 charge = charge + 8.0e-6 * noise_amplifying_uv * normal();
             target = settled_output(charge);
             if (target > swing_v) target = swing_v;
             if (target < -swing_v) target = -swing_v;
-            slew_step = slew_v_per_us * 1.0e-3 * STEP_NS;
+            slew = slew_v_per_us * 1.0e-3;
+            reach = slew * tau1_ns;
             while (phi2 && rst_n && !preset) begin
                 #(STEP_NS);
-                error = target - first;
-                span = STEP_NS;
-                if (error > slew_v_per_us * 1.0e-3 * tau1_ns || -error > slew_v_per_us * 1.0e-3 * tau1_ns) begin
-                    slew_time = ((error > 0.0 ? error : -error) - slew_v_per_us * 1.0e-3 * tau1_ns)
-                                / (slew_v_per_us * 1.0e-3);
-                    if (slew_time >= STEP_NS) begin
-                        first = first + (error > 0.0 ? slew_step : -slew_step);
-                        span = 0.0;
-                    end else begin
-                        first = first + (error > 0.0 ? 1.0 : -1.0) * slew_v_per_us * 1.0e-3 * slew_time;
-                        span = STEP_NS - slew_time;
-                    end
-                end
-                if (span > 0.0)
-                    first = target - (target - first) * $exp(-span / tau1_ns);
+                distance = target > first ? target - first : first - target;
+                direction = target > first ? 1.0 : -1.0;
+                slewing = distance > reach ? (distance - reach) / slew : 0.0;
+                if (slewing > STEP_NS) slewing = STEP_NS;
+                span = STEP_NS - slewing;
+
+                first = first + direction * slew * slewing;
+                first = target - (target - first) * $exp(-span / tau1_ns);
                 output_d = first + (output_d - first) * $exp(-STEP_NS / tau2_ns);
-                if ((target - output_d < SETTLED_V) && (output_d - target < SETTLED_V)) begin
+
+                if (target - output_d < SETTLED_V && output_d - target < SETTLED_V) begin
                     first = target;
                     output_d = target;
                     disable amplify;
