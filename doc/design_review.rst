@@ -163,8 +163,9 @@ case, its severity, the fix taken and the bench, row or run that covers it.
        six x8 conversions from an early release, about 55 s a corner at tt, and its planted
        fault booster_tail_open fails model_gain, a row on the bench model_params, which runs
        only the model's block runs (about 25 s a corner).
-     - The CPU times in the README against 842afb0's on the same machine, the per-bench
-       budget in doc/ci_budget.md, and booster_tail_open caught in CI.
+     - The CI runs of commits bd8ecce and 289c229 against 842afb0's in the same session
+       (README, CI time), the per-bench budget in doc/ci_budget.md, and booster_tail_open
+       caught in both CI runs, failing model_gain at all five corners.
    * - 18
      - Giving msource_diode 10 um fingers would make the 20:1 mirror 24:1 and cost 27 mV of
        the top headroom at ss_cold.
@@ -192,5 +193,6 @@ case, its severity, the fix taken and the bench, row or run that covers it.
        startup bench with loads was needed; summing_coupling is judged at tt; the flow prints
        setup and hold slack at both corners, and its slack_ns is their worst, hold at the
        fast corner.
-     - cascode_via_missing failing LVS in CI; the datasheet's notes; logic_slack in CI, with
-       the flow bench's four slacks beside it.
+     - cascode_via_missing failing LVS in CI; the datasheet's notes; logic_slack in the CI run
+       of commit bd8ecce, 0.144 ns of hold slack at the fast corner with setup at 97.9 ns and
+       more (datasheet, Timing).

@@ -245,18 +245,20 @@ out) fails LVS.
 
 | run | commit | started (UTC) | wall time | CPU time (user and system) |
 |---|---|---|---|---|
-| schematic | 842afb0 | 13:13 | 21.9 min | 6625 s |
-| model, logic and flow in | bd8ecce | 13:10 | 10.3 min | 2330 s |
+| model, logic and flow in | bd8ecce | 13:10 | 10.3 min | 2330 s, beside 842afb0's run |
+| schematic | 842afb0 | 13:13 | 21.9 min | 6625 s, beside bd8ecce's run |
+| model, logic and flow in | 289c229 | 13:51 | 6.4 min | 2066 s, alone |
+| schematic | 842afb0 | 13:58 | 16.5 min | 6029 s, alone |
 
 Each is `.ci/run` under `/usr/bin/time` in a clean clone with an empty HOME, on this machine (8
-cores) in this session. The two ran side by side, bd8ecce within the first half of 842afb0's
-run, so they shared the cores for that time. Commit bd8ecce, with the drawn cells extracted,
-the model, the logic bench and the flow, takes 0.35 of 842afb0's CPU time, against the 0.6 that
-LUGSCA architecture (Verification) allows once the model and the flow are in; on a 2-core
-machine of the slower kind this is about 2330 s x 3 / 2, some 58 minutes of CI's 120. In the
-previous session on this machine 842afb0 took 4763, 8001 and 7750 s in three runs with the same
-figures, so its CPU time moves with the machine's state by more than half; against its fastest
-run bd8ecce takes 0.49.
+cores) in this session. Commit 289c229 differs from bd8ecce in the model's code layout and the
+documents, and gave the same figures. Run alone, the design with its drawn cells extracted, the
+model, the logic bench and the flow takes 0.34 of 842afb0's CPU time (0.35 for the pair that
+ran side by side), against the 0.6 that LUGSCA architecture (Verification) allows once the model
+and the flow are in. On a 2-core machine three times slower this is about 2066 s x 3 / 2, some
+52 minutes of CI's 120. In the previous session on this machine 842afb0 took 4763, 8001 and
+7750 s in three runs with the same figures, so its CPU time moves with the machine's state by
+more than half; against its fastest run 289c229 takes 0.43.
 
 Each bench alone at tt on the extracted cells, one `signoff sim signoff/lugsca.toml BENCH
 --corner tt` under `/usr/bin/time` with nothing else running: stage, settle, startup and

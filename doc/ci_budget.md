@@ -31,9 +31,9 @@ cells, and what CI runs of it.
 | netlists, logic, packages | | | about 10 s |
 | total | | | 2680 s |
 
-The whole CI run of commit bd8ecce, which adds the model, the logic bench and the flow, took
-2330 s of CPU beside 6625 s for commit 842afb0 on this machine in one session (README, CI
-time); the table's sum is an estimate from single runs, each measured alone, and the model and
+The whole CI run of commit 289c229, which has the model, the logic bench and the flow, took
+2066 s of CPU alone, and commit 842afb0 6029 s alone, on this machine in one session (README,
+CI time); the table's sum is an estimate from single runs, each measured alone, and the model and
 model_params rows are from `signoff sim` runs of the five corners together. Before them, commit
 644f77b took 1864 s and 1980 s. Stage, settle, startup and gainerr alone were measured at 11:40
 UTC in the previous session, the rest at 09:38, and the machine's speed moved by about 15%
