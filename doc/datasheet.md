@@ -164,7 +164,8 @@ conservation at the summing nodes for the settled output v,
     G (vinp - vinn) + noise = v + vid(v) / beta,   vid(v) = v / A0 (1 + a2 v^2 + a4 v^4)
 
 where vid is the OTA's static input for an output v and beta = Cf / (Cs + Cf + Cp) with Cs of
-2.4 pF, Cf of 300 fF and Cp of 300 fF. The settled value is limited to the OTA's swing. Through
+2.4 pF, Cf of 300 fF and Cp of 300 fF, the design's values rather than block-run figures (beta
+enters only the finite-gain term). The settled value is limited to the OTA's swing. Through
 phase 2 the output slews at SR until it lies within
 SR tau1 of the settled value, then follows the dominant closed-loop pole tau1 and the second pole
 tau2, in steps of 0.5 ns. Both phases' noise is a seeded Gaussian draw, referred to the output
