@@ -8,7 +8,7 @@ lugsca x8 settling of a 0.5 V differential output step, phase 2 lengthened to 2 
 .param period=500n
 * reset is released 0.17 us after the 0.2 us ramp ends, in mid phase 2 of the first period,
 * well before the minimum reset time that the stage bench keeps. The startup bench's slowest
-* start is 0.068 us (ss_hot); the preset may not have settled by the release, which this bench
+* start is 0.063 us (ss_cold, CI run of commit bd8ecce); the preset may not have settled by the release, which this bench
 * does not check, but against a release at 0.87 us t_ns moved by at most 0.4 ns at the five
 * corners
 .param trel=0.37u

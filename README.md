@@ -185,8 +185,9 @@ The first three columns are the CI run of commit bd8ecce, and the parameters are
 sim signoff/lugsca.toml model` at the five corners on the same commit (datasheet, Real-number
 model, for all of them). The model's settled outputs lie within 61 uV of the transistors' at
 every corner, against the 1.6 mV that 0.1% of full scale allows, and both settle fully within
-phase 2. The SFDR is set by the model's noise floor. The model bench takes about 58 s of CPU a
-corner and model_params about 25 s.
+phase 2. The SFDR is set by the model's noise floor. The model bench took 290 s of CPU for the
+five corners in that `signoff sim` run (about 58 s a corner), and model_params about 25 s a
+corner at ss_hot alone.
 
 benches/logic_tb.sv checks the model and gain_ctrl in Icarus: the range latency of three phi1
 edges in both directions, ready after reset, reset asserted mid-run, a gain pin moved 0.2 ns
@@ -221,7 +222,8 @@ and the reset test take about 2 s, and the flow about 80 s of CPU.
 Each leaf is drawn by its own Magic Tcl script (layout/NAME.tcl, with the shared helpers of
 layout/draw.tcl), which places the kit's generated devices, wires them and labels every port
 on metal; `make layout` draws them into build/layout/ and extracts them. The plot is
-ota_core's GDS as that script draws it (`make layout-plot`, KLayout).
+ota_core's GDS as that script draws it (`make layout-plot`, KLayout). The areas are the
+figures of signoff/lugsca_ota.toml in the CI run of commit bd8ecce.
 
 | cell | area | contents and matching |
 |---|---|---|
@@ -249,6 +251,7 @@ out) fails LVS.
 | schematic | 842afb0 | 13:13 | 21.9 min | 6625 s, beside bd8ecce's run |
 | model, logic and flow in | 289c229 | 13:51 | 6.4 min | 2066 s, alone |
 | schematic | 842afb0 | 13:58 | 16.5 min | 6029 s, alone |
+| last landed, no model, logic or flow | 357734f | 14:22 | 4.4 min | 1296 s, alone |
 
 Each is `.ci/run` under `/usr/bin/time` in a clean clone with an empty HOME, on this machine (8
 cores) in this session. Commit 289c229 differs from bd8ecce in the model's code layout and the
@@ -258,7 +261,9 @@ ran side by side), against the 0.6 that LUGSCA architecture (Verification) allow
 and the flow are in. On a 2-core machine three times slower this is about 2066 s x 3 / 2, some
 52 minutes of CI's 120. In the previous session on this machine 842afb0 took 4763, 8001 and
 7750 s in three runs with the same figures, so its CPU time moves with the machine's state by
-more than half; against its fastest run 289c229 takes 0.43.
+more than half; against its fastest run 289c229 takes 0.43. Against the last landed commit,
+357734f, the model, model_params and its fault, the logic bench, the flow and their tests add
+770 s (2066 s against 1296 s, both alone).
 
 Each bench alone at tt on the extracted cells, one `signoff sim signoff/lugsca.toml BENCH
 --corner tt` under `/usr/bin/time` with nothing else running: stage, settle, startup and

@@ -3,8 +3,8 @@
 LUGSCA is a fully differential switched-capacitor gain stage on SKY130 for a power-management
 chip. It amplifies a divided battery-voltage or shunt-current sense tap by 2 or 8, selected by a
 pin, and drives the 1 pF sampling array of the chip's SAR ADC at a 0.9 V common mode. In x8 a
-0.5 V output step settles to 0.02% within 95 ns at the slowest corner, at a 2 MHz conversion
-rate, from 1.7 to 1.9 V and from -40 to 125 C.
+0.5 V output step settles to 0.02% within 95 ns at the slowest corner (ss_hot, extracted, CI
+run of commit bd8ecce), at a 2 MHz conversion rate, from 1.7 to 1.9 V and from -40 to 125 C.
 
 The amplifier is a folded-cascode OTA whose NMOS and PMOS cascodes are each held by a booster
 amplifier (gain boosting, as in the thesis Design of Operational Amplifier for Pipelined Analog
@@ -206,7 +206,8 @@ conversion; the flicker noise of the sinks appears only in the rms values it dra
 
 ## Application notes
 
-- The output offset of the OTA (1.38 mV rms input-referred at tt, extracted) reaches the output
+- The output offset of the OTA (1.38 mV rms input-referred at tt, extracted, CI run of commit
+  bd8ecce) reaches the output
   multiplied by about ten and is not cancelled in this IP. It must be removed above it, for
   example by the SAR's offset calibration.
 - A range change applies from the third phi1 edge after the gain pin moves. Judge each
