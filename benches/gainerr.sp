@@ -6,9 +6,8 @@ lugsca closed-loop gain error, plus and minus 0.75 V outputs in each range, one 
 .include spice/lugsca.spice
 
 .param period=500n
-* reset is released 0.17 us after the 0.2 us ramp ends, in mid phase 2 of the first period,
-* well before the minimum reset time that the stage bench keeps; against a release at 0.87 us
-* no sample's figure moved by more than 8e-5 % of gain (30 samples at tt)
+* reset is released in mid phase 2 of the first period, well before the minimum reset time
+* that the stage bench keeps, because the bias starts in under 0.1 us
 .param trel=0.37u
 * x8 from the third phi1 edge after release, for two conversions; the gain pin falls in the
 * period before the first of them, so the range register turns to x2 two edges later
@@ -43,25 +42,24 @@ vinn_source vinn 0 pwl(0 {0.7-vdiff8/2} {t1} {0.7-vdiff8/2} {t1+1n} {0.7+vdiff8/
 rinp vinp pin_inp 1k
 rinn vinn pin_inn 1k
 
-xdut pin_inp pin_inn voutp voutn vcm phi1 phi2 gain rst_n range ready vdd 0 lugsca
+* chop tied low
+xdut pin_inp pin_inn voutp voutn vcm phi1 phi2 gain 0 rst_n range ready sign vdd 0 lugsca
 
 xloadp voutp 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xloadn voutn 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 crange range 0 10f
 cready ready 0 10f
+csign sign 0 10f
 
-* these tolerances and step, with a release at 0.87 us, moved no sample's figure by more than
-* 6e-4 % of gain (30 samples at tt, schematic) against abstol 1e-13, vntol 1e-7, a 1 ns step and
-* a release at 1.37 us, whose figures were within 2e-5 % of reltol 1e-5; reltol 1e-3 lost one
-* sample's range register
+* tolerances were chosen against tighter ones on 30 samples (CI time budget, comparisons);
+* reltol 1e-3 loses a sample's range register
 .param reltol_run=1e-4
 .param maxstep=20n
 .param abstol_run=1e-12
 .param vntol_run=1e-6
 .options reltol={reltol_run} abstol={abstol_run} vntol={vntol_run} method=gear
-* KLU gave the same time points and figures as Sparse 1.3 in gainerr, in a third less time;
-* it is kept to the transient benches, since the offset bench's servoed operating point
-* found another solution under it
+* KLU is kept to the transient benches, because the offset bench's servoed operating point
+* finds another solution under it
 .options klu
 .tran 0.1n {tstop} 0 {maxstep} uic
 .save v(vdd) v(phi1) v(phi2) v(gain) v(range) v(ready) v(vinp) v(vinn) v(voutp) v(voutn)

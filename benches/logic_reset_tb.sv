@@ -12,8 +12,8 @@ module logic_reset_tb;
 
     lugsca_model dut (
         .vinp(vinp), .vinn(vinn), .voutp(voutp), .voutn(voutn), .vcm(vcm),
-        .phi1(phi1), .phi2(phi2), .gain(gain), .rst_n(rst_n),
-        .range(range), .ready(ready), .vdd(vdd), .vss(vss)
+        .phi1(phi1), .phi2(phi2), .gain(gain), .chop(1'b0), .rst_n(rst_n),
+        .range(range), .ready(ready), .sign(), .vdd(vdd), .vss(vss)
     );
 
     // a second copy of the control, whose preset the model does not bring out

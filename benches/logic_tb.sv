@@ -60,8 +60,8 @@ module logic_tb;
 
     lugsca_model dut (
         .vinp(vinp), .vinn(vinn), .voutp(voutp), .voutn(voutn), .vcm(vcm),
-        .phi1(phi1), .phi2(phi2), .gain(gain), .rst_n(rst_n),
-        .range(range), .ready(ready), .vdd(vdd), .vss(vss)
+        .phi1(phi1), .phi2(phi2), .gain(gain), .chop(1'b0), .rst_n(rst_n),
+        .range(range), .ready(ready), .sign(), .vdd(vdd), .vss(vss)
     );
 
     integer noise_on;

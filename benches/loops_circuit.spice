@@ -11,8 +11,8 @@ xcmfb out_p out_n cmc vcm vcmref p1 p1_b p2 p2_b pre pre_b vdd 0 cmfb
 xbias vdd 0 vdd ip_tail ip_sink in_source ip_boostn in_boostn ip_boostp in_boostp bias
 
 * sampling network in phase 2 and the output loads
-xsampler vin_p vin_n vcm sum_p sum_n out_p out_n p1 p1_b p1d p1d_b p1dx p1dx_b p2 p2_b p2x p2x_b
-+ hold hold_b vdd 0 sampler
+xsampler vin_p vin_n vcm sum_p sum_n out_p out_n p1 p1_b p1d p1d_b p1d p1d_b p1dx p1dx_b
++ p1dx p1dx_b p2 p2_b p2x p2x_b hold hold_b vdd 0 sampler
 xload_p1 out_p 0 sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
 xload_p2 out_p 0 sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
 xload_p3 out_p 0 sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1

@@ -18,6 +18,9 @@ FULL_SCALE = 1.6
 OUTPUT_CM = 0.9
 READ_BEFORE_FALL = 2e-9
 GAINS = {True: 8.0, False: 2.0}
+TWINS = (("xdut.p1d_s", "xdut.p1d_c"), ("xdut.p1dx_s", "xdut.p1dx_c"))
+# the twins' overlap is judged once the supply has reached this share of its final value
+SUPPLY_UP = 0.95
 # a conversion whose sampled differential input is smaller than this is a 0 V conversion
 ZERO_INPUT = 1e-4
 
@@ -104,6 +107,9 @@ def conversions(wave):
         pin = None
         if index >= 2:
             pin = value_at(time, wave["gain"], starts[index - 2] - 1e-9) > level
+        sign = None
+        if "sign" in wave:
+            sign = value_at(time, wave["sign"], read) > level
         found.append({
             "index": index,
             "start": start,
@@ -114,6 +120,7 @@ def conversions(wave):
             "range": value_at(time, wave["range"], read) > level,
             "ready": value_at(time, wave["ready"], read) > level,
             "expected_range": pin,
+            "sign": sign,
         })
     return found
 
@@ -228,6 +235,103 @@ def settle(wave, band):
     return {"t_ns": (last_out - rise[0]) * 1e9, "step_v": final}, problems
 
 
+def on_intervals(time, enable, complement, level):
+    """Spans in which a transmission gate conducts: its enable above level or its complement
+    below it."""
+    on = [high > level or low < level for high, low in zip(enable, complement)]
+    spans, start = [], None
+    for index, state in enumerate(on):
+        if state and start is None:
+            start = time[0] if index == 0 else crossing_time(time, enable, complement, level, index)
+        elif not state and start is not None:
+            spans.append((start, crossing_time(time, enable, complement, level, index)))
+            start = None
+    if start is not None:
+        spans.append((start, time[-1]))
+    return spans
+
+
+def crossing_time(time, enable, complement, level, index):
+    """Where the gate changed state between points index - 1 and index, taken from whichever of
+    its two lines crossed level there, the later one if both did."""
+    found = []
+    for values in (enable, complement):
+        before, after = values[index - 1] - level, values[index] - level
+        if (before < 0) != (after < 0):
+            share = before / (before - after)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    if not found:
+        raise MeasureError(f"no crossing near {time[index]:.4g} s")
+    return max(found)
+
+
+def overlap(wave, twins):
+    """The twins' worst overlap in seconds once the supply is up: the longest time that both
+    conduct, or, where they never do together, minus the shortest gap between one turning off
+    and the other turning on."""
+    supply = max(wave["vdd"])
+    up = next((index for index, value in enumerate(wave["vdd"]) if value >= SUPPLY_UP * supply), None)
+    if up is None or up >= len(wave["time"]) - 2:
+        raise MeasureError("the supply never comes up")
+    time = wave["time"][up:]
+    worst = None
+    for straight, crossed in twins:
+        spans = []
+        for name in (straight, crossed):
+            if name not in wave or f"{name}_b" not in wave:
+                raise MeasureError(f"the table lacks {name} or {name}_b")
+            found = on_intervals(time, wave[name][up:], wave[f"{name}_b"][up:], supply / 2)
+            if not found:
+                raise MeasureError(f"{name} never turns on")
+            spans.append(found)
+        for first in spans[0]:
+            for second in spans[1]:
+                shared = min(first[1], second[1]) - max(first[0], second[0])
+                worst = shared if worst is None else max(worst, shared)
+    return worst
+
+
+def chop(wave, planned_x8, planned_x2):
+    """Conversions in the chopped mode, each times its reported sign against the gain times its
+    input, the residual offset of the x8 pairs at 0 V, and the twins' overlap.
+
+    A pair is a straight conversion followed by a crossed one of the same range and input.  Its
+    de-chopped output is half their difference, and at 0 V input what is left of it is the
+    residual offset, given input-referred at x8.
+    """
+    kept, problems = judged(conversions(wave))
+    if any(conversion["sign"] is None for conversion in kept):
+        raise MeasureError("the table has no sign column")
+    figures = {}
+    errors = []
+    for conversion in kept:
+        polarity = -1.0 if conversion["sign"] else 1.0
+        errors.append(polarity * conversion["vout"] - conversion["ideal"])
+    pairs = []
+    for first, second in zip(kept, kept[1:]):
+        if (second["index"] == first["index"] + 1 and not first["sign"] and second["sign"]
+                and first["gain"] == second["gain"] and abs(first["vin"] - second["vin"]) < ZERO_INPUT):
+            pairs.append((first, second))
+    counts = {gain: sum(1 for first, _ in pairs if first["gain"] == gain) for gain in (8.0, 2.0)}
+    if counts[8.0] != planned_x8 or counts[2.0] != planned_x2:
+        problems.append(f"found {counts[8.0]} x8 and {counts[2.0]} x2 pairs,"
+                        f" planned {planned_x8} and {planned_x2}")
+    residuals = [(first["vout"] - second["vout"]) / 2 for first, second in pairs
+                 if first["gain"] == 8.0 and abs(first["vin"]) < ZERO_INPUT]
+    if not residuals:
+        problems.append("no x8 pair at 0 V")
+    if errors:
+        figures["error_pct_fs"] = abs(worst(errors)) / FULL_SCALE * 100
+    if residuals:
+        figures["offset_uv"] = worst(residuals) / 8.0 * 1e6
+    figures["pairs"] = len(pairs)
+    figures["overlap_ns"] = overlap(wave, TWINS) * 1e9
+    if problems:
+        figures["error_pct_fs"] = 100.0
+        figures["offset_uv"] = 1e6
+    return figures, problems
+
+
 def plus_minus(wave, gain):
     kept, problems = judged(conversions(wave))
     chosen = [c for c in kept if c["gain"] == gain]
@@ -270,11 +374,19 @@ def main(argv=None):
     run.add_argument("--band", type=float, default=100e-6)
     run = sub.add_parser("gainerr")
     run.add_argument("table")
+    run = sub.add_parser("chop")
+    run.add_argument("table")
+    run.add_argument("--x8-pairs", type=int, required=True)
+    run.add_argument("--x2-pairs", type=int, required=True)
     args = parser.parse_args(argv)
 
     try:
         if args.bench == "stage":
             figures, problems = stage(load(args.table, SIGNALS + ("isupply",)), args.x8, args.x2)
+        elif args.bench == "chop":
+            needed = SIGNALS + ("sign",) + tuple(f"{name}{suffix}" for pair in TWINS
+                                                 for name in pair for suffix in ("", "_b"))
+            figures, problems = chop(load(args.table, needed), args.x8_pairs, args.x2_pairs)
         elif args.bench == "settle":
             figures, problems = settle(load(args.table), args.band)
         else:

@@ -6,10 +6,10 @@ one x8 conversion of the amplifier and sampler from static clocks, for the stage
 xamp sum_n sum_p voutp voutn cmc vcm p1 p1_b p2 p2_b pre pre_b ip_tail ip_sink in_source
 + ip_boostn in_boostn ip_boostp in_boostp vdd 0 ota
 xbias vdd 0 vdd ip_tail ip_sink in_source ip_boostn in_boostn ip_boostp in_boostp bias
-xsampler pin_inp pin_inn vcm sum_p sum_n voutp voutn p1 p1_b p1d p1d_b p1dx p1dx_b p2 p2_b
-+ p2x p2x_b hold hold_b vdd 0 sampler
-xclock phi1 phi2 x8 preset p1 p1_b p1d p1d_b p1dx p1dx_b p2 p2_b p2x p2x_b hold hold_b
-+ pre pre_b vdd 0 clkgen
+xsampler pin_inp pin_inn vcm sum_p sum_n voutp voutn p1 p1_b p1d_s p1d_s_b p1d_c p1d_c_b
++ p1dx_s p1dx_s_b p1dx_c p1dx_c_b p2 p2_b p2x p2x_b hold hold_b vdd 0 sampler
+xclock phi1 phi2 x8 preset 0 p1 p1_b p1d_s p1d_s_b p1d_c p1d_c_b p1dx_s p1dx_s_b p1dx_c p1dx_c_b
++ p2 p2_b p2x p2x_b hold hold_b pre pre_b vdd 0 clkgen
 xloadp voutp 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xloadn voutn 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 

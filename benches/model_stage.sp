@@ -21,12 +21,14 @@ rgain gain_src gain 1k
 rinp vinp pin_inp 1k
 rinn vinn pin_inn 1k
 
-xdut pin_inp pin_inn voutp voutn vcm phi1 phi2 gain rst_n range ready vdd 0 lugsca
+* chop tied low
+xdut pin_inp pin_inn voutp voutn vcm phi1 phi2 gain 0 rst_n range ready sign vdd 0 lugsca
 
 xloadp voutp 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xloadn voutn 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 crange range 0 10f
 cready ready 0 10f
+csign sign 0 10f
 
 * tolerances and step of the stage bench
 .options reltol=1e-4 method=gear

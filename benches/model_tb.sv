@@ -15,8 +15,8 @@ module model_tb;
 
     lugsca_model dut (
         .vinp(vinp), .vinn(vinn), .voutp(voutp), .voutn(voutn), .vcm(vcm),
-        .phi1(phi1), .phi2(phi2), .gain(gain), .rst_n(rst_n),
-        .range(range), .ready(ready), .vdd(vdd), .vss(vss)
+        .phi1(phi1), .phi2(phi2), .gain(gain), .chop(1'b0), .rst_n(rst_n),
+        .range(range), .ready(ready), .sign(), .vdd(vdd), .vss(vss)
     );
 
     // stimulus: period_ns release_ns stop_ns vdd gain, then time_ns vinp vinn for each change

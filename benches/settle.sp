@@ -6,11 +6,9 @@ lugsca x8 settling of a 0.5 V differential output step, phase 2 lengthened to 2 
 .include spice/lugsca.spice
 
 .param period=500n
-* reset is released 0.17 us after the 0.2 us ramp ends, in mid phase 2 of the first period,
-* well before the minimum reset time that the stage bench keeps. The startup bench's slowest
-* start is 0.063 us (ss_cold, CI run of commit bd8ecce); the preset may not have settled by the release, which this bench
-* does not check, but against a release at 0.87 us t_ns moved by at most 0.4 ns at the five
-* corners
+* reset is released in mid phase 2 of the first period, well before the minimum reset time
+* that the stage bench keeps, because the bias starts in under 0.1 us. The preset may not have
+* settled by then, which this bench does not check.
 .param trel=0.37u
 * the judged conversion starts on the third phi1 edge after release
 .param edges={floor(trel/period)+4}
@@ -41,22 +39,22 @@ vinn_source vinn 0 0.66875
 rinp vinp pin_inp 1k
 rinn vinn pin_inn 1k
 
-xdut pin_inp pin_inn voutp voutn vcm phi1 phi2 gain rst_n range ready vdd 0 lugsca
+* chop tied low
+xdut pin_inp pin_inn voutp voutn vcm phi1 phi2 gain 0 rst_n range ready sign vdd 0 lugsca
 
 xloadp voutp 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xloadn voutn 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 crange range 0 10f
 cready ready 0 10f
+csign sign 0 10f
 
-* 0.02% of 0.5 V is 100 uV, so abstol and vntol sit well below it. reltol 1e-4 with a 1 ns step
-* and a release at 0.87 us moved t_ns by under 1 ns at tt and ss_hot against 1e-5 with 0.5 ns
-* and a release at 1.37 us
+* 0.02% of 0.5 V is 100 uV, so abstol and vntol sit well below it, and the step is capped at
+* 1 ns to resolve the settling time
 .param maxstep=1n
 .param reltol_run=1e-4
 .options reltol={reltol_run} abstol=1e-13 vntol=1e-7 method=gear
-* KLU gave the same time points and figures as Sparse 1.3 in gainerr, in a third less time;
-* it is kept to the transient benches, since the offset bench's servoed operating point
-* found another solution under it
+* KLU is kept to the transient benches, because the offset bench's servoed operating point
+* finds another solution under it
 .options klu
 .tran 0.1n {tstop} 0 {maxstep} uic
 .save v(vdd) v(phi1) v(phi2) v(gain) v(range) v(ready) v(vinp) v(vinn) v(voutp) v(voutn)

@@ -52,22 +52,21 @@ vinn_source vinn 0 pwl(0 0.6 {tslot+1*period-150n} 0.6 {tslot+1*period-149n} 0.5
 rinp vinp pin_inp 1k
 rinn vinn pin_inn 1k
 
-xdut pin_inp pin_inn voutp voutn vcm phi1 phi2 gain rst_n range ready vdd 0 lugsca
+* chop tied low
+xdut pin_inp pin_inn voutp voutn vcm phi1 phi2 gain 0 rst_n range ready sign vdd 0 lugsca
 
 * sampling array of the SAR and its logic inputs
 xloadp voutp 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xloadn voutn 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 crange range 0 10f
 cready ready 0 10f
+csign sign 0 10f
 
 .options reltol=1e-4 method=gear
-* KLU gave the same time points and figures as Sparse 1.3 in gainerr, in a third less time;
-* it is kept to the transient benches, since the offset bench's servoed operating point
-* found another solution under it
+* KLU is kept to the transient benches, because the offset bench's servoed operating point
+* finds another solution under it
 .options klu
-* the late clock start and a 10 ns step moved no figure at tt by more than 1e-5 % FS or 0.01 mV
-* against a 2 ns step with clocks from the start (extracted), and on the schematic a 2 ns step
-* was within 3e-4 % FS of a 0.2 ns step
+* the step is capped at 10 ns, since every judged figure is read on settled outputs
 .param maxstep=10n
 .tran 0.2n {tstop} 0 {maxstep}
 .save v(vdd) v(phi1) v(phi2) v(gain) v(range) v(ready) v(vinp) v(vinn) v(voutp) v(voutn) i(vsup)

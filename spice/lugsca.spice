@@ -1,15 +1,15 @@
 * lugsca top level
 
-.subckt lugsca vinp vinn voutp voutn vcm phi1 phi2 gain rst_n range ready vdd vss
+.subckt lugsca vinp vinn voutp voutn vcm phi1 phi2 gain chop rst_n range ready sign vdd vss
 
 * control
-xlogic phi1 gain rst_n range ready preset vdd vss gain_ctrl
-xclock phi1 phi2 range preset p1 p1_b p1d p1d_b p1dx p1dx_b p2 p2_b p2x p2x_b hold hold_b
-+ pre pre_b vdd vss clkgen
+xlogic phi1 phi2 gain chop rst_n range ready preset swap sign vdd vss gain_ctrl
+xclock phi1 phi2 range preset swap p1 p1_b p1d_s p1d_s_b p1d_c p1d_c_b p1dx_s p1dx_s_b
++ p1dx_c p1dx_c_b p2 p2_b p2x p2x_b hold hold_b pre pre_b vdd vss clkgen
 
 * switched-capacitor network
-xsampler vinp vinn vcm sum_p sum_n voutp voutn p1 p1_b p1d p1d_b p1dx p1dx_b p2 p2_b p2x p2x_b
-+ hold hold_b vdd vss sampler
+xsampler vinp vinn vcm sum_p sum_n voutp voutn p1 p1_b p1d_s p1d_s_b p1d_c p1d_c_b
++ p1dx_s p1dx_s_b p1dx_c p1dx_c_b p2 p2_b p2x p2x_b hold hold_b vdd vss sampler
 
 * amplifier, inverting from sum_p to voutp
 xamp sum_n sum_p voutp voutn cmc vcm p1 p1_b p2 p2_b pre pre_b ip_tail ip_sink in_source
@@ -22,5 +22,6 @@ cw_outp voutp vss 20f
 cw_outn voutn vss 20f
 cw_clock1 p1 vss 30f
 cw_clock2 p2 vss 30f
+cw_swap swap vss 10f
 
 .ends

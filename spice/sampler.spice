@@ -1,6 +1,6 @@
 * lugsca sampling network
-.subckt sampler vinp vinn vcm sum_p sum_n voutp voutn p1 p1_b p1d p1d_b p1dx p1dx_b p2 p2_b p2x p2x_b
-+ hold hold_b vdd vss
+.subckt sampler vinp vinn vcm sum_p sum_n voutp voutn p1 p1_b p1d_s p1d_s_b p1d_c p1d_c_b
++ p1dx_s p1dx_s_b p1dx_c p1dx_c_b p2 p2_b p2x p2x_b hold hold_b vdd vss
 
 * 12.10 um drawn is 12.25 um in the model, so 150 um2 at 2 fF/um2 gives 300 fF. The units were
 * 250 fF until noise at 125 C missed its limit with slow transistors and low capacitors
@@ -31,14 +31,24 @@ xcf_p sum_p voutp sky130_fd_pr__cap_mim_m3_1 W=12.10 L=12.10 MF=1
 xcf_n sum_n voutn sky130_fd_pr__cap_mim_m3_1 W=12.10 L=12.10 MF=1
 
 * input switches, side p
-xina_p1 vinp bpa_p p1d p1d_b vdd vss tgate
-xina_p2 vinp bpa_p p1d p1d_b vdd vss tgate
-xinb_p1 vinp bpb_p p1dx p1dx_b vdd vss tgate
-xinb_p2 vinp bpb_p p1dx p1dx_b vdd vss tgate
-xinb_p3 vinp bpb_p p1dx p1dx_b vdd vss tgate
-xinb_p4 vinp bpb_p p1dx p1dx_b vdd vss tgate
-xinb_p5 vinp bpb_p p1dx p1dx_b vdd vss tgate
-xinb_p6 vinp bpb_p p1dx p1dx_b vdd vss tgate
+xina_p1 vinp bpa_p p1d_s p1d_s_b vdd vss tgate
+xina_p2 vinp bpa_p p1d_s p1d_s_b vdd vss tgate
+xinb_p1 vinp bpb_p p1dx_s p1dx_s_b vdd vss tgate
+xinb_p2 vinp bpb_p p1dx_s p1dx_s_b vdd vss tgate
+xinb_p3 vinp bpb_p p1dx_s p1dx_s_b vdd vss tgate
+xinb_p4 vinp bpb_p p1dx_s p1dx_s_b vdd vss tgate
+xinb_p5 vinp bpb_p p1dx_s p1dx_s_b vdd vss tgate
+xinb_p6 vinp bpb_p p1dx_s p1dx_s_b vdd vss tgate
+
+* crossed twins on the same plates, side p
+xinac_p1 vinn bpa_p p1d_c p1d_c_b vdd vss tgate
+xinac_p2 vinn bpa_p p1d_c p1d_c_b vdd vss tgate
+xinbc_p1 vinn bpb_p p1dx_c p1dx_c_b vdd vss tgate
+xinbc_p2 vinn bpb_p p1dx_c p1dx_c_b vdd vss tgate
+xinbc_p3 vinn bpb_p p1dx_c p1dx_c_b vdd vss tgate
+xinbc_p4 vinn bpb_p p1dx_c p1dx_c_b vdd vss tgate
+xinbc_p5 vinn bpb_p p1dx_c p1dx_c_b vdd vss tgate
+xinbc_p6 vinn bpb_p p1dx_c p1dx_c_b vdd vss tgate
 
 * group b plates to vcm in x2, side p
 xhold_p1 vcm bpb_p hold hold_b vdd vss tgate
@@ -46,14 +56,24 @@ xhold_p2 vcm bpb_p hold hold_b vdd vss tgate
 xhold_p3 vcm bpb_p hold hold_b vdd vss tgate
 
 * input switches, side n
-xina_n1 vinn bpa_n p1d p1d_b vdd vss tgate
-xina_n2 vinn bpa_n p1d p1d_b vdd vss tgate
-xinb_n1 vinn bpb_n p1dx p1dx_b vdd vss tgate
-xinb_n2 vinn bpb_n p1dx p1dx_b vdd vss tgate
-xinb_n3 vinn bpb_n p1dx p1dx_b vdd vss tgate
-xinb_n4 vinn bpb_n p1dx p1dx_b vdd vss tgate
-xinb_n5 vinn bpb_n p1dx p1dx_b vdd vss tgate
-xinb_n6 vinn bpb_n p1dx p1dx_b vdd vss tgate
+xina_n1 vinn bpa_n p1d_s p1d_s_b vdd vss tgate
+xina_n2 vinn bpa_n p1d_s p1d_s_b vdd vss tgate
+xinb_n1 vinn bpb_n p1dx_s p1dx_s_b vdd vss tgate
+xinb_n2 vinn bpb_n p1dx_s p1dx_s_b vdd vss tgate
+xinb_n3 vinn bpb_n p1dx_s p1dx_s_b vdd vss tgate
+xinb_n4 vinn bpb_n p1dx_s p1dx_s_b vdd vss tgate
+xinb_n5 vinn bpb_n p1dx_s p1dx_s_b vdd vss tgate
+xinb_n6 vinn bpb_n p1dx_s p1dx_s_b vdd vss tgate
+
+* crossed twins on the same plates, side n
+xinac_n1 vinp bpa_n p1d_c p1d_c_b vdd vss tgate
+xinac_n2 vinp bpa_n p1d_c p1d_c_b vdd vss tgate
+xinbc_n1 vinp bpb_n p1dx_c p1dx_c_b vdd vss tgate
+xinbc_n2 vinp bpb_n p1dx_c p1dx_c_b vdd vss tgate
+xinbc_n3 vinp bpb_n p1dx_c p1dx_c_b vdd vss tgate
+xinbc_n4 vinp bpb_n p1dx_c p1dx_c_b vdd vss tgate
+xinbc_n5 vinp bpb_n p1dx_c p1dx_c_b vdd vss tgate
+xinbc_n6 vinp bpb_n p1dx_c p1dx_c_b vdd vss tgate
 
 * group b plates to vcm in x2, side n
 xhold_n1 vcm bpb_n hold hold_b vdd vss tgate
@@ -82,11 +102,11 @@ xsum_n vcm sum_n p1 p1_b vdd vss tgate
 xout1 voutp voutn p1 p1_b vdd vss tgate
 xout2 voutn voutp p1 p1_b vdd vss tgate
 
-* estimated wire loads
+* estimated wire loads; each bottom plate reaches a second switch row for its crossed twins
 cw_sum_p sum_p vss 100f
 cw_sum_n sum_n vss 100f
-cw_bpa_p bpa_p vss 15f
-cw_bpa_n bpa_n vss 15f
-cw_bpb_p bpb_p vss 40f
-cw_bpb_n bpb_n vss 40f
+cw_bpa_p bpa_p vss 20f
+cw_bpa_n bpa_n vss 20f
+cw_bpb_p bpb_p vss 50f
+cw_bpb_n bpb_n vss 50f
 .ends sampler

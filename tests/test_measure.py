@@ -236,3 +236,151 @@ def test_cli_fails_on_bad_input(tmp_path, damage):
                            "--x8", "4", "--x2", "2"], capture_output=True, text=True)
     assert done.returncode != 0
     assert "error_pct_fs" not in done.stdout
+
+
+def ramp(t, rise, fall, high=SUPPLY):
+    """A line high from rise to fall with 1 ns linear edges, never high when rise is None."""
+    if rise is None:
+        return 0.0
+    return pulse(t, rise, fall) * high / SUPPLY
+
+
+def make_chop_wave(plan, reset_swap=None):
+    """plan: one (vin, gain_pin, crossed, output_error) a conversion. The output is the gain
+    times the input, inverted when crossed, plus output_error; sign follows from phi2's rise.
+    reset_swap: (fall, rise) of a handover in the last conversion's phase 1, the crossed
+    twins falling at fall and the straight ones rising at rise."""
+    base = make_wave([(vin, pin, 0.0) for vin, pin, _, _ in plan])
+    twins = [name for pair in measure.TWINS for name in pair]
+    for name in twins:
+        base[name], base[f"{name}_b"] = [], []
+    base["sign"] = []
+    for index, t in enumerate(base["time"]):
+        slot = int(t // PERIOD)
+        local = t - slot * PERIOD
+        vin, _, crossed, error = plan[slot]
+        gain = 8.0 if base["range"][index] > SUPPLY / 2 else 2.0
+        if 250e-9 <= local <= 495e-9:
+            vout = (-1 if crossed else 1) * gain * vin + error
+            base["voutp"][index] = 0.9 + vout / 2
+            base["voutn"][index] = 0.9 - vout / 2
+        shown = crossed if local >= 250e-9 else (plan[slot - 1][2] if slot else False)
+        base["sign"].append(SUPPLY if shown else 0.0)
+        for group, (straight, cross) in enumerate(measure.TWINS):
+            for name, wanted in ((straight, False), (cross, True)):
+                on = ramp(local, 10e-9, 243e-9) if crossed == wanted else 0.0
+                if reset_swap and slot == len(plan) - 1:
+                    fall, rise = reset_swap
+                    if wanted:
+                        on = ramp(local, 10e-9, fall)
+                    else:
+                        on = ramp(local, rise, PERIOD)
+                base[name].append(on)
+                base[f"{name}_b"].append(SUPPLY - on)
+    return base
+
+
+# pairs at 0 V and +0.09375 V in x8, one straight x8 conversion, then an x2 pair
+CHOP_PLAN = [(0.0, 1, False, 0.0), (0.0, 1, False, 0.0),
+             (0.0, 1, False, 0.002), (0.0, 1, True, 0.0016),
+             (0.09375, 1, False, 0.002), (0.09375, 0, True, 0.002),
+             (0.05, 0, False, 0.002),
+             (0.2, 0, False, 0.002), (0.2, 0, True, 0.002), (0.0, 0, False, 0.0)]
+
+
+def test_chop_known_answers():
+    figures, problems = measure.chop(make_chop_wave(CHOP_PLAN), planned_x8=2, planned_x2=1)
+    assert problems == []
+    # 2 mV of output error on 1.6 V
+    assert figures["error_pct_fs"] == pytest.approx(0.125, rel=1e-3)
+    # half of 0.4 mV, over 8
+    assert figures["offset_uv"] == pytest.approx(25.0, rel=1e-3)
+    assert figures["pairs"] == 3
+    # each twin conducts for 233 ns of its own phase 1, and the other's comes a period later
+    assert figures["overlap_ns"] == pytest.approx(-(500 - 233), abs=0.01)
+
+
+def test_chop_offset_sign():
+    plan = list(CHOP_PLAN)
+    plan[2], plan[3] = (0.0, 1, False, 0.0016), (0.0, 1, True, 0.002)
+    figures, _ = measure.chop(make_chop_wave(plan), planned_x8=2, planned_x2=1)
+    assert figures["offset_uv"] == pytest.approx(-25.0, rel=1e-3)
+
+
+def test_chop_worst_error_in_both_orders():
+    for first, second in ((0.004, -0.001), (-0.001, 0.004)):
+        plan = list(CHOP_PLAN)
+        plan[4] = (0.09375, 1, False, first)
+        plan[8] = (0.2, 0, True, second)
+        figures, _ = measure.chop(make_chop_wave(plan), planned_x8=2, planned_x2=1)
+        assert figures["error_pct_fs"] == pytest.approx(0.25, rel=1e-3)
+
+
+def test_chop_wrong_sign_fails_the_error():
+    # a crossed conversion that reports sign 0 reads as the gain times minus the input
+    plan = list(CHOP_PLAN)
+    plan[5] = (0.09375, 0, True, 0.0)
+    wave = make_chop_wave(plan)
+    for index, t in enumerate(wave["time"]):
+        if int(t // PERIOD) == 5 and t - 5 * PERIOD >= 250e-9:
+            wave["sign"][index] = 0.0
+    figures, problems = measure.chop(wave, planned_x8=2, planned_x2=1)
+    assert figures["error_pct_fs"] == 100.0
+    assert any("pairs" in problem for problem in problems)
+
+
+def test_chop_broken_pair_fails():
+    # a range run that starts crossed leaves the x2 conversions unpaired
+    plan = list(CHOP_PLAN)
+    plan[7], plan[8] = (0.2, 0, True, 0.002), (0.2, 0, False, 0.002)
+    figures, problems = measure.chop(make_chop_wave(plan), planned_x8=2, planned_x2=1)
+    assert problems
+    assert figures["error_pct_fs"] == 100.0
+
+
+@pytest.mark.parametrize("fall, rise, expected", [(150e-9, 150.5e-9, -0.5), (150.5e-9, 150e-9, 0.5),
+                                                  (150e-9, 152e-9, -2.0)])
+def test_chop_overlap_at_a_reset_handover(fall, rise, expected):
+    figures, _ = measure.chop(make_chop_wave(CHOP_PLAN[:8] + [(0.2, 0, True, 0.0)],
+                                             reset_swap=(fall, rise)), planned_x8=2, planned_x2=0)
+    assert figures["overlap_ns"] == pytest.approx(expected, abs=0.01)
+
+
+def test_chop_overlap_reads_the_complement():
+    # the crossed twins' complement lags its enable by 0.8 ns, so the pmos stays on past the
+    # straight twins' rise 0.5 ns after the enable fell
+    wave = make_chop_wave(CHOP_PLAN[:8] + [(0.2, 0, True, 0.0)], reset_swap=(150e-9, 150.5e-9))
+    for index, t in enumerate(wave["time"]):
+        local = t - 8 * PERIOD
+        if t >= 8 * PERIOD:
+            wave["xdut.p1d_c_b"][index] = SUPPLY - ramp(local - 0.8e-9, 10e-9 - 0.8e-9, 150e-9)
+    figures, _ = measure.chop(wave, planned_x8=2, planned_x2=0)
+    assert figures["overlap_ns"] == pytest.approx(0.3, abs=0.01)
+
+
+@pytest.mark.parametrize("damage", ["sign", "twin", "garbled"])
+def test_chop_cli_fails_on_bad_input(tmp_path, damage):
+    wave = make_chop_wave(CHOP_PLAN)
+    if damage == "sign":
+        del wave["sign"]
+    elif damage == "twin":
+        del wave["xdut.p1dx_c_b"]
+    table = tmp_path / "chop.dat"
+    write(table, wave)
+    if damage == "garbled":
+        lines = table.read_text().splitlines()
+        lines[60] = lines[60].replace("e", "x", 1)
+        table.write_text("\n".join(lines) + "\n")
+    done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "chop", str(table),
+                           "--x8-pairs", "2", "--x2-pairs", "1"], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "error_pct_fs" not in done.stdout
+
+
+def test_chop_cli_prints_figures(tmp_path):
+    table = tmp_path / "chop.dat"
+    write(table, make_chop_wave(CHOP_PLAN))
+    done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "chop", str(table),
+                           "--x8-pairs", "2", "--x2-pairs", "1"], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "offset_uv = 25" in done.stdout

@@ -42,7 +42,7 @@ between such times, so the estimate is a guide to the split rather than a sum.
 ## Where the time went, and what was changed
 
 Each change below was compared with the settings before it on the same cells, and the
-comparison is in the deck's comment.
+comparisons are listed after it.
 
 - The extraction writes one device a finger, which doubled the stage's time. Each device's
   fingers are merged back into one device of nf fingers (scripts/merge_fingers.py).
@@ -62,6 +62,24 @@ comparison is in the deck's comment.
   which runs only the block runs, instead of a row of the model bench with its short stage.
 - The model's slew run stops at 300 ns with a 0.5 ns step instead of 400 ns with 0.2 ns: the
   slew rate moved by 0.8% in 60% of the time (the deck's comment).
+
+Comparisons behind the settings:
+
+- stage: the late clock start and a 10 ns step moved no figure at tt by more than 1e-5 % FS or
+  0.01 mV against a 2 ns step with clocks from the start (extracted), and on the schematic a
+  2 ns step was within 3e-4 % FS of a 0.2 ns step.
+- settle: reltol 1e-4 with a 1 ns step and a release at 0.87 us moved t_ns by under 1 ns at tt
+  and ss_hot against 1e-5 with 0.5 ns and a release at 1.37 us. The release at 0.37 us moved
+  t_ns by at most 0.4 ns at the five corners against one at 0.87 us. The startup bench's
+  slowest start is 0.063 us (ss_cold, CI run of commit bd8ecce).
+- gainerr: the release at 0.37 us moved no sample's figure by more than 8e-5 % of gain (30
+  samples at tt) against one at 0.87 us. Its tolerances and 20 ns step, with a release at
+  0.87 us, moved no sample's figure by more than 6e-4 % of gain (30 samples at tt, schematic)
+  against abstol 1e-13, vntol 1e-7, a 1 ns step and a release at 1.37 us, whose figures were
+  within 2e-5 % of reltol 1e-5.
+- KLU gave the same time points and figures as Sparse 1.3 in gainerr, in a third less time.
+- startup: a 20 ns cap on the step moved settle_us by 5 to 6 ns at tt and ss_hot against
+  5 ns, and leak_pct by under 0.1%, in under half the time.
 
 gainerr's 31 runs are about half of the whole. Each run spends about 7 s in ngspice's
 expansion of the kit's subcircuits and parameters before its transient starts, and the
