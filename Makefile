@@ -16,7 +16,7 @@ MERGED := $(DRAWN:%=build/merged/%.spice)
 .SECONDARY: $(DRAWN:%=build/extracted/%.spice)
 
 .PHONY: all setup netlists layout logic sim settle-halved stage-mismatch crossings gainerr-corners \
-  ota-gm offset-split layout-plot plot flow datasheet-plots signoff check test clean
+  ota-gm offset-split layout-plot plot flow datasheet-plots chop-record signoff check test clean
 
 all: netlists logic
 
@@ -126,6 +126,11 @@ datasheet-plots: setup all layout
 	signoff sim $(CONFIG) noise --corner tt -j 1 --out $(DATASHEET)/noise
 	python3 scripts/plot_datasheet.py --settle $(DATASHEET)/settle --params $(DATASHEET)/params \
 	  --model $(DATASHEET)/model --noise $(DATASHEET)/noise --out doc/plots
+
+# the model's 4096-conversion records at 3 sigma of offset, plain and chopped, outside CI: the
+# residual offset and the rms of the mean of N conversions, in build/chop_record and a plot
+chop-record: setup
+	python3 scripts/chop_record.py
 
 # the stage bench at tt and its waveform
 STAGE_TABLE := build/signoff/plot/spec/stage/tt/stage.dat

@@ -8,7 +8,9 @@ import sys
 import xml.etree.ElementTree as ElementTree
 
 CORNERS = ("slow", "fast")
+CLOCKS = ("phi1", "phi2")
 STA_SLACKS = ("setup_slack_ns", "hold_slack_ns")
+CLOCK_SLACKS = tuple(f"{check}_slack_{clock}_ns" for clock in CLOCKS for check in ("setup", "hold"))
 STA_COUNTS = ("max_slew_violations", "max_capacitance_violations", "max_fanout_violations")
 ROUTE_DRC = "detailedroute__route__drc_errors"
 ANTENNA_NETS = "detailedroute__antenna__violating__nets"
@@ -49,11 +51,15 @@ def read_sta(path, corner):
         raise FiguresError(f"{path} is not the {corner} corner's log")
     if found.get("end") != "1":
         raise FiguresError(f"{path} ends before its last figure")
-    missing = [name for name in STA_SLACKS + STA_COUNTS if name not in found]
+    missing = [name for name in STA_SLACKS + CLOCK_SLACKS + STA_COUNTS + ("unconstrained_endpoints",)
+               if name not in found]
     if missing:
         raise FiguresError(f"{path} lacks {', '.join(missing)}")
+    unconstrained = count_value(path, "unconstrained_endpoints", found["unconstrained_endpoints"])
+    if unconstrained:
+        raise FiguresError(f"{path}: {unconstrained} endpoints are not timed, so the slack does not cover them")
     figures = {}
-    for name in STA_SLACKS:
+    for name in STA_SLACKS + CLOCK_SLACKS:
         try:
             value = float(found[name])
         except ValueError:
@@ -62,6 +68,12 @@ def read_sta(path, corner):
         if not math.isfinite(value) or abs(value) > 1e6:
             raise FiguresError(f"{path}: {name} is {found[name]}, so no path was timed")
         figures[name] = value
+    # a worst slack that no clock's group holds comes from a path outside them
+    for check in ("setup", "hold"):
+        worst = min(figures[f"{check}_slack_{clock}_ns"] for clock in CLOCKS)
+        if abs(figures[f"{check}_slack_ns"] - worst) > 1e-4:
+            raise FiguresError(f"{path}: worst {check} slack {figures[f'{check}_slack_ns']} is not "
+                               f"the worst of its clocks ({worst})")
     for name in STA_COUNTS:
         figures[name] = count_value(path, name, found[name])
     return figures
@@ -122,7 +134,9 @@ def figures(sta_paths, route_path, klayout_path):
     result["violations"] = route_drc + antenna_nets + klayout_drc + electrical
     breakdown = (f"route DRC {route_drc}, antenna nets {antenna_nets}, KLayout DRC {klayout_drc}, "
                  f"slew, capacitance and fanout {electrical}")
-    return result, breakdown
+    by_clock = ", ".join(f"{check} {clock} {corner} {by_corner[corner][f'{check}_slack_{clock}_ns']:.4f}"
+                         for check in ("setup", "hold") for clock in CLOCKS for corner in CORNERS)
+    return result, breakdown, by_clock
 
 
 def main(argv=None):
@@ -133,7 +147,7 @@ def main(argv=None):
     parser.add_argument("--drc", required=True, help="KLayout report database of the GDS")
     args = parser.parse_args(argv)
     try:
-        result, breakdown = figures({"slow": args.slow, "fast": args.fast}, args.route, args.drc)
+        result, breakdown, by_clock = figures({"slow": args.slow, "fast": args.fast}, args.route, args.drc)
     except FiguresError as error:
         print(f"flow_figures: {error}", file=sys.stderr)
         return 1
@@ -142,6 +156,7 @@ def main(argv=None):
         print(f"{name} = {result[name]:.4f}")
     print(f"violations = {result['violations']}")
     print(f"flow_figures: violations are {breakdown}", file=sys.stderr)
+    print(f"flow_figures: slack by clock in ns, {by_clock}", file=sys.stderr)
     return 0
 
 

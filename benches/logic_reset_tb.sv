@@ -6,20 +6,20 @@ module logic_reset_tb;
     localparam real time_limit = 20000.0;
 
     real vinp, vinn, voutp, voutn, vcm, vdd, vss;
-    logic phi1, phi2, gain, rst_n;
-    logic range, ready;
-    logic x8, control_ready, preset;
+    logic phi1, phi2, gain, chop, rst_n;
+    logic range, ready, sign;
+    logic x8, control_ready, preset, swap, control_sign;
 
     lugsca_model dut (
         .vinp(vinp), .vinn(vinn), .voutp(voutp), .voutn(voutn), .vcm(vcm),
-        .phi1(phi1), .phi2(phi2), .gain(gain), .chop(1'b0), .rst_n(rst_n),
-        .range(range), .ready(ready), .sign(), .vdd(vdd), .vss(vss)
+        .phi1(phi1), .phi2(phi2), .gain(gain), .chop(chop), .rst_n(rst_n),
+        .range(range), .ready(ready), .sign(sign), .vdd(vdd), .vss(vss)
     );
 
-    // a second copy of the control, whose preset the model does not bring out
+    // a second copy of the control, whose preset and swap the model does not bring out
     gain_ctrl control (
-        .phi1(phi1), .gain(gain), .rst_n(rst_n),
-        .x8(x8), .ready(control_ready), .preset(preset)
+        .phi1(phi1), .phi2(phi2), .gain(gain), .chop(chop), .rst_n(rst_n),
+        .x8(x8), .ready(control_ready), .preset(preset), .swap(swap), .sign(control_sign)
     );
 
     integer checks;
@@ -46,8 +46,11 @@ module logic_reset_tb;
         check_logic(x8, "gain_ctrl x8");
         check_logic(control_ready, "gain_ctrl ready");
         check_logic(preset, "gain_ctrl preset");
+        check_logic(swap, "gain_ctrl swap");
+        check_logic(control_sign, "gain_ctrl sign");
         check_logic(range, "model range");
         check_logic(ready, "model ready");
+        check_logic(sign, "model sign");
         if (with_outputs) begin
             check_voltage(voutp, "model voutp");
             check_voltage(voutn, "model voutn");
@@ -72,6 +75,7 @@ module logic_reset_tb;
         phi1 = 1'bx;
         phi2 = 1'bx;
         gain = 1'bx;
+        chop = 1'bx;
         rst_n = 1'bx;
 
         // the logic is known at once through its asynchronous reset
@@ -88,11 +92,13 @@ module logic_reset_tb;
         phi1 = 1'b0;
         phi2 = 1'b0;
         #1100 gain = 1'b1;
+        chop = 1'b1;
 
-        // release mid phase 2 of the fifth period, the pin moving later
+        // release mid phase 2 of the fifth period, the pins moving later
         #1070 rst_n = 1'b1;
         #2000 gain = 1'b0;
-        #1200 drive_input(-0.02);
+        #500 chop = 1'b0;
+        #700 drive_input(-0.02);
     end
 
     initial begin

@@ -25,12 +25,13 @@ module logic_tb;
 
     // a gain pin that moves this close to a phi1 edge may be taken on either side of it
     localparam real edge_window = 1.0;
-    // range and ready may only move this soon after a phi1 edge or a reset
+    // range and ready may only move this soon after a phi1 edge or a reset, and swap and sign
+    // this soon after a phi2 edge or a reset
     localparam real move_window = 2.0;
 
     localparam integer max_edges = 256;
     localparam integer max_reports = 40;
-    localparam real time_limit = 100000.0;
+    localparam real time_limit = 200000.0;
 
     // check groups
     localparam integer ready_startup = 0;
@@ -52,16 +53,25 @@ module logic_tb;
     localparam integer clipped = 16;
     localparam integer common_mode = 17;
     localparam integer either_range = 18;
-    localparam integer groups = 19;
+    localparam integer x8_crossed = 19;
+    localparam integer x2_crossed = 20;
+    localparam integer sign_first = 21;
+    localparam integer sign_plain = 22;
+    localparam integer sign_crossed = 23;
+    localparam integer sign_straight = 24;
+    localparam integer sign_range_start = 25;
+    localparam integer sign_near_edge = 26;
+    localparam integer sign_held = 27;
+    localparam integer groups = 28;
 
     real vinp, vinn, voutp, voutn, vcm, vdd, vss;
-    logic phi1, phi2, gain, rst_n;
-    logic range, ready;
+    logic phi1, phi2, gain, chop, rst_n;
+    logic range, ready, sign;
 
     lugsca_model dut (
         .vinp(vinp), .vinn(vinn), .voutp(voutp), .voutn(voutn), .vcm(vcm),
-        .phi1(phi1), .phi2(phi2), .gain(gain), .chop(1'b0), .rst_n(rst_n),
-        .range(range), .ready(ready), .sign(), .vdd(vdd), .vss(vss)
+        .phi1(phi1), .phi2(phi2), .gain(gain), .chop(chop), .rst_n(rst_n),
+        .range(range), .ready(ready), .sign(sign), .vdd(vdd), .vss(vss)
     );
 
     integer noise_on;
@@ -105,11 +115,14 @@ module logic_tb;
         end
     end
 
-    // expected control state, from the gain pin as the bench drives it
+    // expected control state, from the gain and chop pins as the bench drives them
     integer edges;
     logic pin_at [0:max_edges];
     bit pin_near_edge [0:max_edges];
+    logic chop_at [0:max_edges];
+    bit chop_near_edge [0:max_edges];
     real last_change;
+    real last_chop_change;
     real last_edge;
     real previous_edge;
     real last_reset;
@@ -124,7 +137,10 @@ module logic_tb;
     initial begin
         edges = 0;
         pin_at[0] = 1'b0;
+        chop_at[0] = 1'b0;
+        chop_near_edge[0] = 1'b0;
         last_change = -1000.0;
+        last_chop_change = -1000.0;
         last_edge = -1000.0;
         previous_edge = -1000.0;
         last_reset = 0.0;
@@ -135,6 +151,7 @@ module logic_tb;
     end
 
     always @(gain) last_change = $realtime;
+    always @(chop) last_chop_change = $realtime;
 
     always @(negedge rst_n) begin
         last_reset = $realtime;
@@ -169,11 +186,18 @@ module logic_tb;
             if (edges == max_edges) $fatal(1, "logic_tb: more than %0d edges without a reset", max_edges);
             edges = edges + 1;
             pin_at[edges] = gain;
-            pin_near_edge[edges] = last_edge - last_change < edge_window ||
-                (last_change > previous_edge && last_change - previous_edge < edge_window);
+            pin_near_edge[edges] = moved_near_edge(last_change);
+            chop_at[edges] = chop;
+            chop_near_edge[edges] = moved_near_edge(last_chop_change);
         end
         #5 check_edge();
     end
+
+    // just before this edge or just after the one before
+    function automatic bit moved_near_edge(input real change);
+        return last_edge - change < edge_window ||
+            (change > previous_edge && change - previous_edge < edge_window);
+    endfunction
 
     task automatic check_edge;
         logic expected;
@@ -181,8 +205,9 @@ module logic_tb;
         logic later;
         integer group;
         if (rst_n !== 1'b1) begin
-            check(reset_state, range === 1'b0 && ready === 1'b0,
-                  $sformatf("range %b, ready %b while rst_n is low", range, ready));
+            check(reset_state, range === 1'b0 && ready === 1'b0 && sign === 1'b0 && dut.swap === 1'b0,
+                  $sformatf("range %b, ready %b, sign %b, swap %b while rst_n is low",
+                            range, ready, sign, dut.swap));
             return;
         end
 
@@ -223,14 +248,21 @@ module logic_tb;
     endtask
 
     // inputs: for each expected range, four magnitudes inside full scale, both signs, then one
-    // that clips; a pin taken near an edge gets an input inside full scale in either range
+    // that clips; a pin taken near an edge gets an input inside full scale in either range.
+    // With chop high an odd count of steps inside the 0.75 V chopped full scale gives both
+    // crossed and straight conversions inputs of both signs.
     localparam integer steps = 8;
     real x8_inputs [steps] = '{0.090, -0.090, 0.040, -0.040, 0.005, -0.005, 0.200, -0.200};
     real x2_inputs [steps] = '{0.350, -0.350, 0.150, -0.150, 0.020, -0.020, 0.700, -0.700};
+    localparam integer chopped_steps = 5;
+    real x8_chopped_inputs [chopped_steps] = '{0.090, -0.040, 0.005, -0.090, 0.040};
+    real x2_chopped_inputs [chopped_steps] = '{0.350, -0.150, 0.020, -0.350, 0.150};
     localparam real either_input = 0.030;
     localparam real reset_input = 0.050;
     integer x8_step;
     integer x2_step;
+    integer x8_chopped_step;
+    integer x2_chopped_step;
     real vin;
     real sampled;
     logic read_range;
@@ -252,12 +284,20 @@ module logic_tb;
     always @(posedge phi1) begin
         #20;
         expected_range = range_of_period();
-        case (expected_range)
-            1: begin drive_input(x8_inputs[x8_step]); x8_step = (x8_step + 1) % steps; end
-            0: begin drive_input(x2_inputs[x2_step]); x2_step = (x2_step + 1) % steps; end
-            -1: drive_input(either_input);
-            default: drive_input(reset_input);
-        endcase
+        if (chop === 1'b1 && expected_range == 1) begin
+            drive_input(x8_chopped_inputs[x8_chopped_step]);
+            x8_chopped_step = (x8_chopped_step + 1) % chopped_steps;
+        end else if (chop === 1'b1 && expected_range == 0) begin
+            drive_input(x2_chopped_inputs[x2_chopped_step]);
+            x2_chopped_step = (x2_chopped_step + 1) % chopped_steps;
+        end else begin
+            case (expected_range)
+                1: begin drive_input(x8_inputs[x8_step]); x8_step = (x8_step + 1) % steps; end
+                0: begin drive_input(x2_inputs[x2_step]); x2_step = (x2_step + 1) % steps; end
+                -1: drive_input(either_input);
+                default: drive_input(reset_input);
+            endcase
+        end
     end
 
     always @(negedge phi1) sampled = vinp - vinn;
@@ -268,9 +308,98 @@ module logic_tb;
         #20 drive_input(-vin / 2.0);
     end
 
+    // expected sign, from the chop pin and the ranges that the model reports
+    real last_phi2;
+    logic swap_sampled;
+    logic sign_after_edge;
+    integer stray_sign_moves;
+    logic read_sign;
+    logic expected_sign;
+    logic previous_swap;
+    logic previous_range;
+    integer previous_conversion;
+
+    initial begin
+        last_phi2 = -1000.0;
+        stray_sign_moves = 0;
+        previous_conversion = 0;
+    end
+
+    always @(sign or dut.swap)
+        if ($realtime - last_phi2 > move_window && $realtime - last_reset > move_window)
+            stray_sign_moves = stray_sign_moves + 1;
+
+    always @(negedge phi1) swap_sampled = dut.swap;
+
+    always @(posedge phi2) begin
+        last_phi2 = $realtime;
+        #(move_window) sign_after_edge = sign;
+    end
+
+    // swap for the conversion after edge n is chop as taken on edge n - 2, cleared when the range
+    // changes on edge n and after a crossed conversion
+    function automatic logic swap_by_rule(input logic chop_taken);
+        return chop_taken && read_range === previous_range && previous_swap === 1'b0;
+    endfunction
+
+    task automatic check_sign;
+        logic chop_early;
+        logic chop_late;
+        logic earlier;
+        logic later;
+        integer group;
+
+        read_sign = sign;
+        if (reset_in_period || rst_n !== 1'b1 || edges < 1) begin
+            stray_sign_moves = 0;
+            return;
+        end
+
+        check(sign_held, stray_sign_moves == 0 && read_sign === sign_after_edge && read_sign === swap_sampled,
+              $sformatf("sign %b at the end of phase 2, %b after the phi2 edge, swap %b when phase 1 ended, %0d %s",
+                        read_sign, sign_after_edge, swap_sampled, stray_sign_moves,
+                        "moves of swap or sign away from a phi2 edge"));
+        stray_sign_moves = 0;
+
+        if (edges == 1) begin
+            expected_sign = 1'b0;
+            check(sign_first, read_sign === 1'b0,
+                  $sformatf("sign %b on the first conversion after reset", read_sign));
+        end else begin
+            if (previous_conversion != edges - 1)
+                $fatal(1, "logic_tb: conversion %0d has no sign on record", edges - 1);
+            chop_early = chop_near_edge[edges - 2] ? chop_at[edges - 3] : chop_at[edges - 2];
+            chop_late = chop_near_edge[edges - 2] ? chop_at[edges - 1] : chop_at[edges - 2];
+            earlier = swap_by_rule(chop_early);
+            later = swap_by_rule(chop_late);
+            if (earlier !== later)
+                group = sign_near_edge;
+            else if (!chop_early && !chop_late)
+                group = sign_plain;
+            else if (read_range !== previous_range)
+                group = sign_range_start;
+            else if (previous_swap)
+                group = sign_straight;
+            else
+                group = sign_crossed;
+            expected_sign = swap_sampled === later ? later : earlier;
+            check(group, read_sign === earlier || read_sign === later,
+                  $sformatf("sign %b after edge %0d, expected %b (x%0d after x%0d, swap before %b)",
+                            read_sign, edges, earlier, read_range ? 8 : 2, previous_range ? 8 : 2,
+                            previous_swap));
+        end
+
+        // the next conversion follows the rule from the swap that this one sampled with, so that
+        // one slip in the control fails once
+        previous_swap = swap_sampled === 1'b1 || swap_sampled === 1'b0 ? swap_sampled : expected_sign;
+        previous_range = read_range;
+        previous_conversion = edges;
+    endtask
+
     always @(posedge phi2) begin
         #120 check_held();
         #119 check_held();
+        check_sign();
         if (!reset_in_period && rst_n === 1'b1 && edges >= 3) check_conversion();
     end
 
@@ -290,10 +419,15 @@ module logic_tb;
         real output_difference;
         integer group;
 
-        // the group follows the plan, and the expected output the range that the model reports
+        // the group follows the plan, and the expected output the range and sign that the model
+        // reports
         if (expected_range == 1 && past_full_scale(8.0 * sampled) ||
             expected_range == 0 && past_full_scale(2.0 * sampled))
             group = clipped;
+        else if (expected_range == 1 && expected_sign)
+            group = x8_crossed;
+        else if (expected_range == 0 && expected_sign)
+            group = x2_crossed;
         else if (expected_range == 1)
             group = sampled > 0.0 ? x8_positive : x8_negative;
         else if (expected_range == 0)
@@ -306,24 +440,24 @@ module logic_tb;
             check(common_mode, near((voutp + voutn) / 2.0, vcm, cm_tolerance),
                   $sformatf("output common mode %0.6f V", (voutp + voutn) / 2.0));
 
-        if (read_range !== 1'b0 && read_range !== 1'b1) begin
-            check(group, 1'b0, $sformatf("range %b in phase 2", read_range));
+        if (read_range !== 1'b0 && read_range !== 1'b1 || read_sign !== 1'b0 && read_sign !== 1'b1) begin
+            check(group, 1'b0, $sformatf("range %b, sign %b in phase 2", read_range, read_sign));
             return;
         end
         gain_of_range = read_range ? 8.0 : 2.0;
-        target = gain_of_range * sampled;
+        target = gain_of_range * (read_sign ? -sampled : sampled);
 
         if (past_full_scale(target))
             check(group, output_difference * target > 0.0 &&
                          (output_difference > clipped_minimum || output_difference < -clipped_minimum) &&
                          voutp >= swing_low && voutp <= swing_high &&
                          voutn >= swing_low && voutn <= swing_high,
-                  $sformatf("x%0d of %0.4f V gave %0.6f V (%0.6f, %0.6f), past full scale",
-                            read_range ? 8 : 2, sampled, output_difference, voutp, voutn));
+                  $sformatf("x%0d of %0.4f V, sign %b, gave %0.6f V (%0.6f, %0.6f), past full scale",
+                            read_range ? 8 : 2, sampled, read_sign, output_difference, voutp, voutn));
         else
             check(group, near(output_difference, target, tolerance),
-                  $sformatf("x%0d of %0.4f V gave %0.6f V, expected %0.6f V",
-                            read_range ? 8 : 2, sampled, output_difference, target));
+                  $sformatf("x%0d of %0.4f V, sign %b, gave %0.6f V, expected %0.6f V",
+                            read_range ? 8 : 2, sampled, read_sign, output_difference, target));
     endtask
 
     // sequence steps
@@ -342,17 +476,52 @@ module logic_tb;
         #(offset < 0.0 ? period + offset : offset) gain = value;
     endtask
 
+    task automatic move_chop_in_phase2(input logic value);
+        @(posedge phi2);
+        #110 chop = value;
+    endtask
+
+    task automatic move_chop_near_edge(input logic value, input real offset);
+        @(posedge phi1);
+        #(offset < 0.0 ? period + offset : offset) chop = value;
+    endtask
+
     task automatic release_in_phase2;
         @(posedge phi2);
         #150 rst_n = 1'b1;
     endtask
 
+    task automatic check_reset_drop(input logic crossed);
+        #0.1;
+        check(reset_drop, crossed === 1'b1 && range === 1'b0 && ready === 1'b0 && sign === 1'b0 &&
+                          dut.swap === 1'b0,
+              $sformatf("range %b, ready %b, sign %b, swap %b just after rst_n fell (crossed before %b)",
+                        range, ready, sign, dut.swap, crossed));
+    endtask
+
     task automatic assert_reset_in_phase2;
         @(posedge phi2);
         #50 rst_n = 1'b0;
-        #0.1;
-        check(reset_drop, range === 1'b0 && ready === 1'b0,
-              $sformatf("range %b, ready %b just after rst_n fell", range, ready));
+        check_reset_drop(1'b1);
+        #1.9 check_held();
+    endtask
+
+    // the sequence places these in a conversion that is crossed, with swap high in phase 1 and
+    // sign high in phase 2
+    task automatic assert_reset_in_crossed_phase1;
+        logic crossed;
+        @(posedge phi1);
+        #(move_window) crossed = dut.swap;
+        #(100.0 - move_window) rst_n = 1'b0;
+        check_reset_drop(crossed);
+    endtask
+
+    task automatic assert_reset_in_crossed_phase2;
+        logic crossed;
+        @(posedge phi2);
+        #(move_window) crossed = sign;
+        #(50.0 - move_window) rst_n = 1'b0;
+        check_reset_drop(crossed);
         #1.9 check_held();
     endtask
 
@@ -378,8 +547,13 @@ module logic_tb;
         group_name = '{"ready_startup", "ready_steady", "range_startup", "range_steady",
                        "range_waiting", "range_to_x8", "range_to_x2", "range_near_edge", "moves",
                        "reset_drop", "reset_state", "held_at_vcm", "x8_positive", "x8_negative",
-                       "x2_positive", "x2_negative", "clipped", "common_mode", "either_range"};
-        group_minimum = '{6, 59, 4, 41, 12, 3, 1, 4, 65, 1, 5, 17, 13, 11, 9, 9, 14, 46, 4};
+                       "x2_positive", "x2_negative", "clipped", "common_mode", "either_range",
+                       "x8_crossed", "x2_crossed", "sign_first", "sign_plain", "sign_crossed",
+                       "sign_straight", "sign_range_start", "sign_near_edge", "sign_held"};
+        // A control that reports a wrong sign moves chopped conversions between the straight and
+        // crossed groups, so those groups' floors are about half their counts.
+        group_minimum = '{12, 146, 8, 115, 22, 4, 3, 6, 158, 3, 9, 34, 13, 11, 9, 9, 18, 129, 6,
+                          8, 10, 4, 79, 16, 16, 4, 2, 155};
         for (int group = 0; group < groups; group++) begin
             group_checks[group] = 0;
             group_failures[group] = 0;
@@ -388,6 +562,8 @@ module logic_tb;
         failures = 0;
         x8_step = 0;
         x2_step = 0;
+        x8_chopped_step = 0;
+        x2_chopped_step = 0;
 
         noise_on = 1;
         void'($value$plusargs("model_noise=%d", noise_on));
@@ -400,6 +576,7 @@ module logic_tb;
         vcm = vcm_level;
         drive_input(reset_input);
         gain = 1'b1;
+        chop = 1'b0;
         rst_n = 1'b0;
 
         // start-up in x8, with ready and range rising together on the third edge
@@ -425,6 +602,44 @@ module logic_tb;
 
         // reset in the middle of an x8 conversion, then the same start-up
         assert_reset_in_phase2();
+        wait_edges(2);
+        release_in_phase2();
+        wait_edges(8);
+
+        // chopped mode in x8 from a mid-period move of the pin
+        move_chop_in_phase2(1'b1);
+        wait_edges(9);
+
+        // x8 to x2 and back while chopped
+        move_gain_in_phase2(1'b0);
+        wait_edges(9);
+        move_gain_in_phase2(1'b1);
+        wait_edges(8);
+
+        // chop moving just before and just after an edge, in x8 and in x2
+        move_chop_near_edge(1'b0, -0.2);
+        wait_edges(6);
+        move_chop_near_edge(1'b1, 0.2);
+        wait_edges(6);
+        move_gain_in_phase2(1'b0);
+        wait_edges(6);
+        move_chop_near_edge(1'b0, 0.2);
+        wait_edges(6);
+        move_chop_near_edge(1'b1, -0.2);
+        wait_edges(6);
+
+        // the gain pin near an edge while chopped
+        move_gain_near_edge(1'b1, -0.2);
+        wait_edges(6);
+        move_gain_near_edge(1'b0, 0.2);
+        wait_edges(7);
+
+        // reset in phase 1 of a crossed conversion, then in phase 2 of one
+        assert_reset_in_crossed_phase1();
+        wait_edges(2);
+        release_in_phase2();
+        wait_edges(9);
+        assert_reset_in_crossed_phase2();
         wait_edges(2);
         release_in_phase2();
         wait_edges(8);

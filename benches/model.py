@@ -24,7 +24,7 @@ BLOCKS = (
     ("ota", "benches/model_ota.sp", ("gain_db",)),
     ("loop", "benches/model_loop.sp", ("x8_fc_mhz", "x8_pm_deg")),
     ("slew", "benches/model_slew.sp", ("slew_v_per_us",)),
-    ("noise", "benches/noise.sp", ("phase1_uv", "phase2_uv")),
+    ("noise", "benches/noise.sp", ("phase1_uv", "phase2_uv", "flicker_nv_1k")),
 )
 MODEL_SOURCES = ("rtl/gain_ctrl.sv", "rtl/lugsca_model.sv")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -44,6 +44,9 @@ PERIOD = 500e-9
 RELEASE = 0.37e-6
 TAP_CM = 0.7
 OUTPUTS = (0.0, 0.8, -0.8, 0.4, -0.25, 0.6)
+# then a straight and a crossed conversion of this output. Chop rises with the last plain
+# conversion's input, and its two synchroniser flops hold swap low until the straight one's phase 2.
+PAIR_OUTPUT = 0.4
 
 # the coherent sine: 127 cycles in 4096 conversions, 1.6 V peak-to-peak of differential output
 SINE_SAMPLES = 4096
@@ -104,6 +107,14 @@ def run_deck(name, source, folder, header, netlist):
     if result.returncode != 0 or problems:
         raise ModelError(f"{name}: ngspice failed in {folder}: {(problems or ['exit status'])[0]}")
     return figures_of(log, name)
+
+
+def run_block(name, source, needed, folder, header, netlist):
+    found = run_deck(name, source, folder, header, netlist)
+    missing = [figure for figure in needed if figure not in found]
+    if missing:
+        raise ModelError(f"{name} printed no {', '.join(missing)}")
+    return found
 
 
 def read_columns(path, count):
@@ -246,6 +257,7 @@ def parameters(block_figures, swing):
         "noise_sampling_uv": noise["phase1_uv"],
         "noise_amplifying_uv": noise["phase2_uv"],
         "swing_v": limit,
+        "flicker_nv_1k": noise["flicker_nv_1k"],
     }, {
         "gain_fs_db": 20 * math.log10(gain_fs),
         "fit_residual_uv": residual * 1e6,
@@ -254,20 +266,27 @@ def parameters(block_figures, swing):
     }
 
 
-def stimulus(supply):
-    """The same clocks and inputs as SPICE sources and as the model testbench's table."""
-    first = math.floor((RELEASE - 10e-9) / PERIOD) + 3
-    changes = [(0.0, TAP_CM, TAP_CM)]
-    for index, output in enumerate(OUTPUTS):
-        when = (first + index) * PERIOD + 10e-9 - 150e-9
-        changes.append((when, TAP_CM + output / 16, TAP_CM - output / 16))
-    stop = (first + len(OUTPUTS)) * PERIOD + 20e-9
+def planned():
+    """Ideal output and sign of every judged conversion of the stimulus, in order."""
+    return [(output, False) for output in OUTPUTS] + [(PAIR_OUTPUT, False), (PAIR_OUTPUT, True)]
 
-    def pwl(column):
-        points = [f"0 {changes[0][column]:.6f}"]
-        for when, *values in changes[1:]:
+
+def stimulus(supply):
+    """The same clocks, chop and inputs as SPICE sources and as the model testbench's table."""
+    first = math.floor((RELEASE - 10e-9) / PERIOD) + 3
+    chop_from = len(OUTPUTS) - 1
+    changes = [(0.0, TAP_CM, TAP_CM, 0)]
+    for index, (output, crossed) in enumerate(planned()):
+        when = (first + index) * PERIOD + 10e-9 - 150e-9
+        changes.append((when, TAP_CM + output / 16, TAP_CM - output / 16, int(index >= chop_from)))
+    stop = (first + len(planned())) * PERIOD + 20e-9
+
+    def pwl(column, scale=1.0):
+        points = [f"0 {changes[0][column] * scale:.6f}"]
+        for change in changes[1:]:
+            when = change[0]
             points.append(f"{when * 1e9:.3f}n {points[-1].split()[1]}")
-            points.append(f"{when * 1e9 + 1:.3f}n {values[column - 1]:.6f}")
+            points.append(f"{when * 1e9 + 1:.3f}n {change[column] * scale:.6f}")
         return " ".join(points)
 
     spice = "\n".join([
@@ -276,12 +295,14 @@ def stimulus(supply):
         f"vphi2 phi2_src 0 pulse(0 {{vdd}} 250n 1n 1n 239n {PERIOD * 1e9:.0f}n)",
         f"vrst rst_src 0 pwl(0 0 {RELEASE * 1e9:.3f}n 0 {RELEASE * 1e9 + 1:.3f}n {{vdd}})",
         "vgain gain_src 0 {vdd}",
+        f"vchop chop_src 0 pwl({pwl(3, supply)})",
         f"vinp_source vinp 0 pwl({pwl(1)})",
         f"vinn_source vinn 0 pwl({pwl(2)})",
     ]) + "\n"
     table = [f"{PERIOD * 1e9:.3f} {RELEASE * 1e9:.3f} {stop * 1e9:.3f} {supply:.4f} 1"]
-    table.append(f"0 {changes[0][1]:.6f} {changes[0][2]:.6f}")
-    table += [f"{when * 1e9 + 0.5:.3f} {inp:.6f} {inn:.6f}" for when, inp, inn in changes[1:]]
+    table.append(f"0 {changes[0][1]:.6f} {changes[0][2]:.6f} {changes[0][3]}")
+    table += [f"{when * 1e9 + 0.5:.3f} {inp:.6f} {inn:.6f} {chop}"
+              for when, inp, inn, chop in changes[1:]]
     return spice, "\n".join(table) + "\n"
 
 
@@ -290,21 +311,32 @@ def x8_conversions(wave):
             if conversion["ready"] and conversion["range"]]
 
 
-def agreement(model, transistors, expected):
+def agreement(model, transistors, signs):
     """Worst difference of the settled x8 outputs, in % of the 1.6 V full scale, with the
-    conversions paired by their start."""
+    conversions paired by their start. Both views of a conversion must report the sign that signs
+    gives for its place."""
+    expected = len(signs)
     if len(transistors) != expected or len(model) != expected:
         raise ModelError(f"{len(transistors)} transistor and {len(model)} model x8 conversions,"
                          f" not {expected} each")
     worst = 0.0
     pairs = []
-    for conversion in transistors:
+    for conversion, crossed in zip(sorted(transistors, key=lambda found: found["start"]), signs):
+        when = f"{conversion['start'] * 1e6:.3f} us"
         partner = next((other for other in model
                         if abs(other["start"] - conversion["start"]) < 50e-9), None)
         if partner is None:
-            raise ModelError(f"no model conversion starts near {conversion['start'] * 1e6:.3f} us")
+            raise ModelError(f"no model conversion starts near {when}")
+        if conversion.get("sign") is None or partner.get("sign") is None:
+            raise ModelError(f"the conversion at {when} has no sign")
+        if partner["sign"] != conversion["sign"]:
+            raise ModelError(f"the model reports sign {int(partner['sign'])} and the transistors"
+                             f" {int(conversion['sign'])} at {when}")
+        if conversion["sign"] != crossed:
+            raise ModelError(f"the conversion at {when} reports sign {int(conversion['sign'])},"
+                             f" planned {int(crossed)}")
         difference = 100 * abs(partner["vout"] - conversion["vout"]) / measure.FULL_SCALE
-        pairs.append((conversion["vout"], partner["vout"], difference))
+        pairs.append((conversion["vout"], partner["vout"], difference, int(conversion["sign"])))
         worst = max(worst, difference)
     return worst, pairs
 
@@ -363,11 +395,8 @@ def main(argv=None):
         # block runs
         block_figures = {}
         for name, source, needed in BLOCKS:
-            found = run_deck(name, source, os.path.join(folder, name), header, netlist)
-            missing = [figure for figure in needed if figure not in found]
-            if missing:
-                raise ModelError(f"{name} printed no {', '.join(missing)}")
-            block_figures[name] = found
+            block_figures[name] = run_block(name, source, needed, os.path.join(folder, name),
+                                            header, netlist)
         swing = read_columns(os.path.join(folder, "ota", "swing.dat"), 3)
         values, notes = parameters(block_figures, swing)
         with open(os.path.join(folder, "model_params.txt"), "w") as handle:
@@ -391,11 +420,11 @@ def main(argv=None):
                                        "+model_params=model_params.txt", "+model_noise=0"])
         transistors = x8_conversions(measure.load(os.path.join(stage_folder, "stage.dat")))
         model = x8_conversions(measure.load(os.path.join(folder, "model.dat")))
-        worst, pairs = agreement(model, transistors, len(OUTPUTS))
+        worst, pairs = agreement(model, transistors, [crossed for _, crossed in planned()])
         with open(os.path.join(folder, "agreement.txt"), "w") as handle:
-            handle.write("transistors_v model_v difference_pct_fs\n")
+            handle.write("transistors_v model_v difference_pct_fs sign\n")
             for pair in pairs:
-                handle.write("%.6f %.6f %.5f\n" % pair)
+                handle.write("%.6f %.6f %.5f %d\n" % pair)
 
         # the model's spectrum, noise included
         run_model(folder, "model_sine_tb", [f"+samples={SINE_SAMPLES}", f"+cycles={SINE_CYCLES}",

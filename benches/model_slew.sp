@@ -38,8 +38,8 @@ rinn vinn pin_inn 1k
 
 .options reltol=1e-4 method=gear
 .options klu
-* a 0.5 ns step and a stop at 300 ns gave a slew rate 0.8% below that of a 0.2 ns step to
-* 400 ns at tt (88.1 against 88.8 V/us), in 60% of the time
+* the step is capped at 0.5 ns, coarse for a slope, because the model bench runs at every
+* corner in CI and the slew rate enters the model only through its slewing segment
 .tran 0.1n 300n 0 0.5n
 
 .control

@@ -1,12 +1,12 @@
-lugsca x8 conversions of the whole stage from an early release, against the stage model
+lugsca x8 conversions of the whole stage from an early release, plain and chopped, against the model
 
 .include spice/ota.spice
 .include spice/sampler.spice
 .include build/logic/gain_ctrl.spice
 .include spice/lugsca.spice
 
-* clocks, reset, gain and taps, and the parameter tstop, written by the model bench in the run
-* folder from the same list as the model's stimulus
+* clocks, reset, gain, chop and taps, and the parameter tstop, written by the model bench in the
+* run folder from the same list as the model's stimulus
 .include stimulus.spice
 
 vsup vdd_source 0 pwl(0 0 0.2u {vdd})
@@ -18,11 +18,11 @@ rphi1 phi1_src phi1 50
 rphi2 phi2_src phi2 50
 rrst rst_src rst_n 1k
 rgain gain_src gain 1k
+rchop chop_src chop 1k
 rinp vinp pin_inp 1k
 rinn vinn pin_inn 1k
 
-* chop tied low
-xdut pin_inp pin_inn voutp voutn vcm phi1 phi2 gain 0 rst_n range ready sign vdd 0 lugsca
+xdut pin_inp pin_inn voutp voutn vcm phi1 phi2 gain chop rst_n range ready sign vdd 0 lugsca
 
 xloadp voutp 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xloadn voutn 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
@@ -34,13 +34,14 @@ csign sign 0 10f
 .options reltol=1e-4 method=gear
 .options klu
 .tran 0.2n {tstop} 0 10n
-.save v(vdd) v(phi1) v(phi2) v(gain) v(range) v(ready) v(vinp) v(vinn) v(voutp) v(voutn)
+.save v(vdd) v(phi1) v(phi2) v(gain) v(range) v(ready) v(sign) v(vinp) v(vinn) v(voutp) v(voutn)
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
 run
-wrdata stage.dat v(vdd) v(phi1) v(phi2) v(gain) v(range) v(ready) v(vinp) v(vinn) v(voutp) v(voutn)
+wrdata stage.dat v(vdd) v(phi1) v(phi2) v(gain) v(range) v(ready) v(sign) v(vinp) v(vinn)
++ v(voutp) v(voutn)
 .endc
 .end

@@ -94,5 +94,25 @@ let vin_uv = sqrt(phase1_uv^2 + phase2_uv^2)
 echo "phase1_uv = $&phase1_uv"
 echo "phase2_uv = $&phase2_uv"
 echo "vin_uv = $&vin_uv"
+
+* flicker density at 1 kHz
+* K/f + W is fitted to phase 2's power density from 2 kHz to 31.6 kHz, where the ota's flicker
+* stands well above the floor, with each point weighted by the inverse of its own power so that
+* the whole band counts. The fit starts at 2 kHz because the bench's 1 Gohm feedback paths lower
+* the noise gain below that, by about 11% at 1 kHz.
+setplot noise3
+let fit_band = (frequency ge 1.99e3) and (frequency le 31.7e3)
+let fit_x = 1e3/frequency
+let fit_y = (1e9*phase2_density)^2
+let fit_weight = fit_band/fit_y^2
+let mean_xx = mean(fit_weight*fit_x^2)
+let mean_x = mean(fit_weight*fit_x)
+let mean_w = mean(fit_weight)
+let mean_xy = mean(fit_weight*fit_x*fit_y)
+let mean_y = mean(fit_weight*fit_y)
+let flicker_power = (mean_w*mean_xy - mean_x*mean_y)/(mean_xx*mean_w - mean_x^2)
+* a floor with no rise can fit a tiny negative K, which is taken as none
+let flicker_nv_1k = sqrt((flicker_power + abs(flicker_power))/2)
+echo "flicker_nv_1k = $&flicker_nv_1k"
 .endc
 .end

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by readers who had no part in it, working concrete
-cases by hand. A second reading added cases 13 and 14, and a review of the layout, CI-time and
-model plan added cases 15 to 19 and the minor points at the end. Each row gives the failing
+cases by hand. A second reading added cases 13 and 14, a review of the layout, CI-time and
+model plan added cases 15 to 19 and the first minor points at the end, and a review of the
+chopped mode and the drawn stage added cases 20 to 24 and the last minor points. Each row gives the failing
 case, its severity, the fix taken and the bench, row or run that covers it.
 
 .. list-table::
@@ -158,13 +159,13 @@ case, its severity, the fix taken and the bench, row or run that covers it.
      - The extracted fingers of each device are merged back into one device of nf fingers
        (scripts/merge_fingers.py), every capacitor kept. gainerr runs both ranges in one
        transient; stage starts its clocks six periods before reset is released; the steps and
-       tolerances of stage, settle and gainerr were chosen by recorded comparisons (the
-       decks' comments); gain_tied_low reruns the stage at tt alone. The model bench runs
+       tolerances of stage, settle and gainerr were chosen by recorded comparisons (CI time
+       budget, Where the time went); gain_tied_low reruns the stage at tt alone. The model bench runs
        six x8 conversions from an early release, about 55 s a corner at tt, and its planted
        fault booster_tail_open fails model_gain, a row on the bench model_params, which runs
        only the model's block runs (about 25 s a corner).
      - The CI runs of commits bd8ecce and 289c229 against 842afb0's in the same session
-       (README, CI time), the per-bench budget in doc/ci_budget.md, and booster_tail_open
+       (CI time budget), and booster_tail_open
        caught in both CI runs, failing model_gain at all five corners.
    * - 18
      - Giving msource_diode 10 um fingers would make the 20:1 mirror 24:1 and cost 27 mV of
@@ -180,6 +181,50 @@ case, its severity, the fix taken and the bench, row or run that covers it.
      - The schematic column of the README is the CI run of commit 842afb0, the last before the
        layout keys.
      - The README's results table, which names that run.
+   * - 20
+     - A range change splits chopped pairs: with swap toggling on every phi2 whatever the
+       range, a straight x8 and a crossed x2 conversion average to v - 3O/16, 2.9 mV rms
+       input-referred with 15.5 mV of output offset.
+     - serious
+     - swap is cleared on the phi2 edge at which a range change is pending, so every run of
+       one range starts straight, and the back end averages a straight and a crossed
+       conversion of one range (datasheet, Chopped mode).
+     - The logic bench's first sign of every range run, in both directions (logic_bench), and
+       the chop bench, whose x8 pairs sit before a range change and whose x2 pair after it,
+       at every corner (chop_function). @@R20
+   * - 21
+     - Chopped, the output offset takes its share at both ends of full scale: with -36.3 mV
+       of offset a crossed conversion at 0.78 V of output clips at the SAR's end code and the
+       pair reads 1.0 mV low input-referred.
+     - serious
+     - The chopped mode's full scale is 0.75 V a side of differential output, and the back
+       end discards a pair that holds an end code (datasheet, Chopped mode).
+     - The chop bench's pairs at plus and minus 0.75 V (chop_function), and the model's record
+       at 0.75 V with the offset at 3 sigma (``make chop-record``, datasheet, Chopped mode).
+   * - 22
+     - The assembled stage cannot pass LVS: the routed gain_ctrl holds clock buffers and port
+       buffers that the Yosys netlist lacks, and lugsca.spice keeps ideal wire loads.
+     - serious
+     - Open. It is taken up with the drawn sampler and clkgen, when the whole-stage benches
+       move to the flow's final netlist of gain_ctrl and the top level loses its wire loads.
+     - Not yet covered. signoff/lugsca_drawn.limits.toml holds the drawn stage's corners and
+       no rows so far.
+   * - 23
+     - A residual-offset row under mismatch shows nothing, because the twins act before p1
+       opens or on plates that the phase 2 short redefines. The decode lines' coupling into
+       the floating summing nodes does not cancel (0.05 fF of difference gives about 19 uV).
+     - minor
+     - chop_offset is a nominal row at every corner from the chop bench, judging the
+       schematic's decode lines now and the drawn wiring later.
+     - chop_offset at every corner. @@R23
+   * - 24
+     - Reset clears swap asynchronously and can do so in phase 1 while p1d is high, so the
+       straight and crossed twins could conduct together and short the taps.
+     - serious
+     - clkgen's decode is break before make: each twin's enable is gated by the other twin's
+       final complement, so it rises only after the other has fallen.
+     - chop_overlap at every corner, from the chop bench, which ends with reset asserted in
+       phase 1 of a crossed conversion. @@R24
    * - minor
      - The layout fault's build must rerun the patched script; ``make check`` must compare
        only the leaves that still have a device list; a shorter minimum reset needs a startup
@@ -196,3 +241,14 @@ case, its severity, the fix taken and the bench, row or run that covers it.
      - cascode_via_missing failing LVS in CI; the datasheet's notes; logic_slack in the CI run
        of commit bd8ecce, 0.144 ns of hold slack at the fast corner with setup at 97.9 ns and
        more (datasheet, Timing).
+   * - minor
+     - The two feedback units are single and cannot have their centroid at the array's
+       centre. The model's per-conversion noise draw held the flicker noise, since the noise
+       bench integrates from 1 kHz, so a flicker process added beside it would count it twice.
+     - minor
+     - The feedback units are to sit point-symmetric about the array's centre when the sampler
+       is drawn. The model draws the flicker noise as a seeded process from the amplifying
+       phase's density at 1 kHz, and its white draw keeps only what lies above it
+       (datasheet, Real-number model).
+     - The sampler's layout, not drawn yet; the model bench's flicker_nv_1k at every corner
+       and the model's record (datasheet, Chopped mode).

@@ -64,6 +64,45 @@ foreach slack [list $setup $hold] {
   }
 }
 
+# slack by clock
+# find_timing_paths falls back to every group when it is given an unknown one, so each clock's
+# group is looked up first and each path's capturing clock is checked
+set clocks {}
+foreach clock [all_clocks] {
+  lappend clocks [get_property $clock full_name]
+}
+set clock_slacks {}
+foreach clock [lsort $clocks] {
+  if { ![sta::is_path_group_name $clock] } {
+    error "sta: no path group for clock $clock at $corner"
+  }
+  foreach {name delay} {setup max hold min} {
+    set ends [find_timing_paths -path_group $clock -path_delay $delay -group_path_count 1 -endpoint_path_count 1]
+    if { [llength $ends] != 1 } {
+      error "sta: no $name path captured by $clock at $corner"
+    }
+    set end [lindex $ends 0]
+    set captured [get_property [get_property $end endpoint_clock] full_name]
+    if { $captured != $clock } {
+      error "sta: the worst $name path of group $clock is captured by $captured"
+    }
+    lappend clock_slacks ${name}_slack_${clock}_ns [get_property $end slack]
+  }
+}
+
+# endpoints that no check covers
+set unconstrained_report $results/unconstrained_$corner.txt
+check_setup -verbose -unconstrained_endpoints > $unconstrained_report
+set stream [open $unconstrained_report]
+set report [read $stream]
+close $stream
+set unconstrained 0
+if { [string trim $report] != "" } {
+  if { ![regexp {There (?:are|is) ([0-9]+) unconstrained endpoints?} $report -> unconstrained] } {
+    error "sta: cannot read $unconstrained_report"
+  }
+}
+
 # electrical checks
 # the violation counts crash this OpenROAD build unless report_check_types has run first
 report_check_types -max_slew -max_capacitance -max_fanout -violators
@@ -74,6 +113,10 @@ set fanout [sta::max_fanout_violation_count]
 puts "figure corner $corner"
 puts [format "figure setup_slack_ns %.4f" $setup]
 puts [format "figure hold_slack_ns %.4f" $hold]
+foreach {name slack} $clock_slacks {
+  puts [format "figure %s %.4f" $name $slack]
+}
+puts "figure unconstrained_endpoints $unconstrained"
 puts "figure max_slew_violations $slew"
 puts "figure max_capacitance_violations $capacitance"
 puts "figure max_fanout_violations $fanout"

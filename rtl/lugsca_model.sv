@@ -25,11 +25,11 @@ module lugsca_model (
     real fall_a4            = 0.4513;   // and 1/V^4
     real tau1_ns            = 7.861;    // closed-loop dominant pole
     real tau2_ns            = 0.08176;  // closed-loop second pole
-    real slew_v_per_us      = 87.66;    // differential output slew rate
-    real noise_sampling_uv  = 52.45;    // input-referred at x8, rms, phase 1 with its kT/C
+    real slew_v_per_us      = 87.44;    // differential output slew rate
+    real noise_sampling_uv  = 52.66;    // input-referred at x8, rms, phase 1 with its kT/C
     real noise_amplifying_uv = 68.74;   // input-referred at x8, rms, phase 2, flicker included
     real swing_v            = 1.549;    // differential output where the ota's gain falls to 40 dB
-    real flicker_nv_1k      = 130.4;    // phase 2 flicker at 1 kHz, input-referred at x8, nV/rtHz
+    real flicker_nv_1k      = 152.2;    // phase 2 flicker at 1 kHz, input-referred at x8, nV/rtHz
 
     // ota input offset, from +model_offset_uv only
     real offset_v = 0.0;
@@ -85,7 +85,7 @@ module lugsca_model (
 
     // parameters
     initial begin : parameters
-        reg [8*64-1:0] path;
+        reg [8*256-1:0] path;
         reg [8*32-1:0] name;
         real value, offset_uv, flicker_k, ratio, corner;
         integer file, count, seen, pole;

@@ -10,7 +10,10 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 STUB = CASES / "logic_stub_model.sv"
 
-CONVERSIONS = ("x8_positive", "x8_negative", "x2_positive", "x2_negative", "clipped", "either_range")
+CONVERSIONS = ("x8_positive", "x8_negative", "x2_positive", "x2_negative", "clipped", "either_range",
+               "x8_crossed", "x2_crossed")
+INSIDE_FULL_SCALE = ("x8_positive", "x8_negative", "x2_positive", "x2_negative", "either_range",
+                     "x8_crossed", "x2_crossed")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -76,8 +79,10 @@ def groups(folder, log):
     return table
 
 
-def assert_fails_only(table, failing, completely=True):
+def assert_fails_only(table, failing, completely=True, may_fail=()):
     for name, (checks, failed) in table.items():
+        if name in may_fail:
+            continue
         if name not in failing:
             assert failed == 0, (name, checks, failed)
         elif completely:
@@ -93,7 +98,7 @@ def test_ideal_model_passes(tmp_path, clean_netlist):
     project = make_project(tmp_path, clean_netlist)
     result, figures = run_bench(project)
     assert result.returncode == 0, result.stderr
-    assert figures == {"checks": "648", "reset_checks": "178", "reset_unknowns": "0", "failures": "0"}
+    assert figures == {"checks": "2212", "reset_checks": "256", "reset_unknowns": "0", "failures": "0"}
     assert result.stdout.splitlines()[-1] == "failures = 0"
 
 
@@ -127,8 +132,7 @@ def test_twice_the_gain_fails_inside_full_scale(tmp_path, clean_netlist):
     result, figures = run_bench(project)
     assert result.returncode == 0, result.stderr
     # inputs that clip at either gain still clip, and pass
-    assert_fails_only(groups(project, "logic_tb_quiet.log"),
-                      ("x8_positive", "x8_negative", "x2_positive", "x2_negative", "either_range"))
+    assert_fails_only(groups(project, "logic_tb_quiet.log"), INSIDE_FULL_SCALE)
 
 
 def test_tolerance_follows_noise_plusarg(tmp_path, clean_netlist):
@@ -136,8 +140,7 @@ def test_tolerance_follows_noise_plusarg(tmp_path, clean_netlist):
     project = make_project(tmp_path, clean_netlist, model_edit=("output_offset = 0.0;", "output_offset = 3.0e-3;"))
     result, figures = run_bench(project)
     assert result.returncode == 0, result.stderr
-    assert_fails_only(groups(project, "logic_tb_quiet.log"),
-                      ("x8_positive", "x8_negative", "x2_positive", "x2_negative", "either_range"))
+    assert_fails_only(groups(project, "logic_tb_quiet.log"), INSIDE_FULL_SCALE)
     assert_fails_only(groups(project, "logic_tb_noisy.log"), ())
     quiet = sum(failed for name, (_, failed) in groups(project, "logic_tb_quiet.log").items())
     assert figures["failures"] == str(quiet)
@@ -162,8 +165,10 @@ def test_dropped_sync_stage_fails(tmp_path, clean_netlist):
     assert result.returncode == 0, result.stderr
     assert int(figures["failures"]) > 0
     assert figures["reset_unknowns"] == "0"
-    assert_fails_only(groups(project, "logic_tb_quiet.log"), ("range_startup", "range_waiting"),
-                      completely=False)
+    # swap compares the pin with a range register that already holds it, so it is not cleared
+    # before a range change
+    assert_fails_only(groups(project, "logic_tb_quiet.log"), ("range_startup", "range_waiting", "sign_range_start"),
+                      completely=False, may_fail=("reset_drop",))
 
 
 def test_ready_one_edge_early_fails(tmp_path, clean_netlist):
@@ -181,9 +186,63 @@ def test_range_without_asynchronous_reset(tmp_path, clean_netlist):
     result, figures = run_bench(project)
     assert result.returncode == 0, result.stderr
     # x8 and the model's range are unknown between rst_n falling and the first clock, in both runs;
-    # the range also stays 1 through the reset asserted mid-run
+    # the range also stays 1 through the reset asserted mid-run in x8, while the chopped runs
+    # are reset in x2
     assert figures["reset_unknowns"] == "4"
-    assert_fails_only(groups(project, "logic_tb_quiet.log"), ("reset_drop",))
+    assert_fails_only(groups(project, "logic_tb_quiet.log"), ("reset_drop",), completely=False)
+    assert groups(project, "logic_tb_quiet.log")["reset_drop"][1] == 1
+
+
+# the chopped mode
+
+CROSSED = ("x8_crossed", "x2_crossed")
+
+
+def test_sign_not_loaded_from_swap_fails(tmp_path, clean_netlist):
+    project = make_project(tmp_path, clean_netlist, control_edit=("sign <= swap;", "sign <= 1'b0;"))
+    result, figures = run_bench(project)
+    assert result.returncode == 0, result.stderr
+    assert figures["reset_unknowns"] == "0"
+    table = groups(project, "logic_tb_quiet.log")
+    # the model still crosses, so every crossed conversion is read with the wrong sign, and the
+    # sign differs from the swap that the conversion sampled with
+    assert_fails_only(table, CROSSED + ("sign_crossed", "sign_held"), completely=False, may_fail=("reset_drop",))
+    for name in CROSSED + ("sign_crossed",):
+        assert table[name][1] == table[name][0], (name, table[name])
+
+
+@pytest.mark.parametrize("edit,failing", [
+    (("swap <= chop_sync[1] && gain_sync[1] == x8 && !swap;", "swap <= chop_sync[1] && !swap;"),
+     ("sign_range_start",)),
+    (("swap <= chop_sync[1] &&", "swap <= chop_sync[0] &&"), ("sign_plain",)),
+], ids=["swap_ignores_range_change", "chop_one_stage_early"])
+def test_swap_rule_slips_fail(tmp_path, clean_netlist, edit, failing):
+    project = make_project(tmp_path, clean_netlist, control_edit=edit)
+    result, figures = run_bench(project)
+    assert result.returncode == 0, result.stderr
+    assert figures["reset_unknowns"] == "0"
+    # the reset in a crossed conversion lands on a straight one once the pairs have shifted
+    assert_fails_only(groups(project, "logic_tb_quiet.log"), failing, completely=False, may_fail=("reset_drop",))
+
+
+def test_model_that_never_crosses_fails(tmp_path, clean_netlist):
+    project = make_project(tmp_path, clean_netlist,
+                           model_edit=("sampled = swap ? vinn - vinp : vinp - vinn;", "sampled = vinp - vinn;"))
+    result, _ = run_bench(project)
+    assert result.returncode == 0, result.stderr
+    for log in ("logic_tb_quiet.log", "logic_tb_noisy.log"):
+        assert_fails_only(groups(project, log), CROSSED)
+
+
+def test_swap_without_asynchronous_reset(tmp_path, clean_netlist):
+    old = "    always_ff @(posedge phi2 or negedge rst_n) begin"
+    project = make_project(tmp_path, clean_netlist, control_edit=(old, "    always_ff @(posedge phi2) begin"))
+    result, figures = run_bench(project)
+    assert result.returncode == 0, result.stderr
+    # swap, sign and the model's sign at the first check and at the first phi1 edge, which comes
+    # before the first phi2 edge, in both runs
+    assert figures["reset_unknowns"] == "12"
+    assert_fails_only(groups(project, "logic_tb_quiet.log"), ("reset_drop", "reset_state"), completely=False)
 
 
 def test_nan_output_is_unknown(tmp_path, clean_netlist):

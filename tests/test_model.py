@@ -26,6 +26,44 @@ def test_figures_and_failures_of_a_log():
     assert model.failures_of("doAnalyses: TRAN:  Timestep too small\n")
 
 
+# flicker density, from the fit in the noise bench run on a density of known shape
+
+def fit_flicker(folder, density):
+    with open(os.path.join(ROOT, "benches", "noise.sp")) as handle:
+        lines = handle.read().splitlines()
+    first = next(index for index, line in enumerate(lines) if line.startswith("let fit_band"))
+    last = next(index for index, line in enumerate(lines) if line.startswith('echo "flicker_nv_1k'))
+    deck = ["flicker fit of a known density", "vload load 0 1", "rload load 0 1k", ".op",
+            ".control", "let frequency = 1e3*10^(vector(148)/20)"]
+    if density is not None:
+        deck.append(f"let phase2_density = {density}")
+    deck += lines[first:last + 1] + [".endc", ".end"]
+    (folder / "fit.sp").write_text("\n".join(deck) + "\n")
+    (folder / "empty.spice").write_text("")
+    empty = str(folder / "empty.spice")
+    found = model.run_block("noise", str(folder / "fit.sp"), ("flicker_nv_1k",),
+                            str(folder / "run"), empty, empty)
+    return found["flicker_nv_1k"]
+
+
+@pytest.mark.parametrize("flicker, floor", ((150.0, 20.0), (60.0, 30.0)))
+def test_flicker_fit_returns_a_known_density(tmp_path, flicker, floor):
+    density = f"sqrt(({flicker}e-9)^2*1e3/frequency + ({floor}e-9)^2)"
+    assert fit_flicker(tmp_path, density) == pytest.approx(flicker, rel=0.03)
+
+
+def test_flicker_fit_of_a_flat_density_is_zero(tmp_path):
+    found = fit_flicker(tmp_path, "20e-9 + 0*frequency")
+    assert 0.0 <= found < 1.0
+
+
+def test_flicker_fit_fails_without_a_density(tmp_path):
+    with pytest.raises(model.ModelError):
+        fit_flicker(tmp_path, None)
+    with pytest.raises(model.ModelError):
+        fit_flicker(tmp_path, "0*frequency")
+
+
 # gain against swing
 
 def sweep(a0, a2, a4, offset=2e-9, points=13, reach=1.2):
@@ -100,29 +138,51 @@ def test_closed_loop_poles_cap_and_limits():
 
 # agreement
 
-def conversions(pairs):
-    return [{"start": 1.51e-6 + index * 5e-7, "vout": vout} for index, vout in enumerate(pairs)]
+def conversions(outputs, signs=(False, False, True)):
+    return [{"start": 1.51e-6 + index * 5e-7, "vout": vout, "sign": sign}
+            for index, (vout, sign) in enumerate(zip(outputs, signs))]
+
+
+PLAN = [False, False, True]
 
 
 def test_agreement_is_the_worst_difference_of_full_scale():
-    transistors = conversions([0.0, 0.8, -0.8])
-    for model_outputs, worst in (([0.0, 0.8016, -0.8], 0.1), ([0.0, 0.8, -0.8008], 0.05),
-                                 ([0.0008, 0.8016, -0.8], 0.1), ([0.0016, 0.8008, -0.8], 0.1)):
-        found, pairs = model.agreement(conversions(model_outputs), transistors, 3)
+    transistors = conversions([0.0, 0.4, -0.4])
+    for model_outputs, worst in (([0.0, 0.4016, -0.4], 0.1), ([0.0, 0.4, -0.4008], 0.05),
+                                 ([0.0008, 0.4016, -0.4], 0.1), ([0.0016, 0.4008, -0.4], 0.1)):
+        found, pairs = model.agreement(conversions(model_outputs), transistors, PLAN)
         assert found == pytest.approx(worst, rel=1e-6)
-        assert len(pairs) == 3
+        assert [pair[3] for pair in pairs] == [0, 0, 1]
+
+
+def test_agreement_compares_crossed_outputs_as_they_are():
+    # a crossed model output of the wrong polarity is 0.8 V away, not equal
+    found, _ = model.agreement(conversions([0.0, 0.4, 0.4]), conversions([0.0, 0.4, -0.4]), PLAN)
+    assert found == pytest.approx(50.0, rel=1e-6)
 
 
 def test_agreement_fails_on_missing_conversions():
-    transistors = conversions([0.0, 0.8, -0.8])
+    transistors = conversions([0.0, 0.4, -0.4])
     with pytest.raises(model.ModelError):
-        model.agreement(conversions([0.0, 0.8]), transistors, 3)
+        model.agreement(conversions([0.0, 0.4]), transistors, PLAN)
     with pytest.raises(model.ModelError):
-        model.agreement(conversions([0.0, 0.8, -0.8]), transistors, 6)
+        model.agreement(conversions([0.0, 0.4, -0.4]), transistors, PLAN * 2)
     shifted = [{**conversion, "start": conversion["start"] + 1e-7}
-               for conversion in conversions([0.0, 0.8, -0.8])]
+               for conversion in conversions([0.0, 0.4, -0.4])]
     with pytest.raises(model.ModelError):
-        model.agreement(shifted, transistors, 3)
+        model.agreement(shifted, transistors, PLAN)
+
+
+def test_agreement_fails_on_signs():
+    outputs = [0.0, 0.4, -0.4]
+    for model_signs, transistor_signs in (((False, True, True), PLAN), (PLAN, (False, True, True)),
+                                          ((False, False, False), (False, False, False))):
+        with pytest.raises(model.ModelError, match="sign"):
+            model.agreement(conversions(outputs, model_signs),
+                            conversions(outputs, transistor_signs), PLAN)
+    unsigned = [{**conversion, "sign": None} for conversion in conversions(outputs)]
+    with pytest.raises(model.ModelError, match="no sign"):
+        model.agreement(conversions(outputs), unsigned, PLAN)
 
 
 # spectrum
@@ -179,15 +239,32 @@ def test_stimulus_gives_both_views_the_same_inputs():
     period, release, stop, supply, gain = lines[0].split()
     assert (float(period), float(release), float(supply), int(gain)) == (500.0, 370.0, 1.8, 1)
     changes = [tuple(float(word) for word in line.split()) for line in lines[1:]]
-    assert len(changes) == len(model.OUTPUTS) + 1
+    plan = model.planned()
+    assert len(changes) == len(plan) + 1
     # the first judged conversion starts on the third phi1 edge after release, at 1510 ns
     assert changes[1][0] == pytest.approx(1510 - 150 + 0.5)
-    for (when, inp, inn), output in zip(changes[1:], model.OUTPUTS):
+    for (when, inp, inn, _), (output, _) in zip(changes[1:], plan):
         assert 8 * (inp - inn) == pytest.approx(output, abs=1e-5)
         assert (inp + inn) / 2 == pytest.approx(model.TAP_CM)
-    assert float(stop) == pytest.approx(1510 + len(model.OUTPUTS) * 500 + 10)
+    assert float(stop) == pytest.approx(1510 + len(plan) * 500 + 10)
     assert f"{changes[2][0] - 0.5:.3f}n 0.750000" not in spice
     assert f"{changes[2][0] + 0.5:.3f}n 0.750000" in spice
+
+
+def test_stimulus_ends_in_one_chopped_pair():
+    spice, table = model.stimulus(1.8)
+    changes = [tuple(float(word) for word in line.split()) for line in table.splitlines()[1:]]
+    plan = model.planned()
+    assert [crossed for _, crossed in plan].count(True) == 1
+    assert plan[-2] == (model.PAIR_OUTPUT, False) and plan[-1] == (model.PAIR_OUTPUT, True)
+    assert model.PAIR_OUTPUT != 0
+    # chop rises once, between the phi1 edges three and two before the crossed conversion's own
+    levels = [change[3] for change in changes]
+    rise = levels.index(1.0)
+    assert levels == [0.0] * rise + [1.0] * (len(levels) - rise)
+    crossed_edge = 1510 + (len(plan) - 1) * 500
+    assert crossed_edge - 3 * 500 < changes[rise][0] < crossed_edge - 2 * 500
+    assert f"{changes[rise][0] - 0.5:.3f}n 0.000000 {changes[rise][0] + 0.5:.3f}n 1.800000" in spice
 
 
 def test_main_needs_the_corner():
@@ -213,11 +290,14 @@ def test_model_follows_its_charge_equation(tmp_path):
     run_tb(tmp_path, "model_tb", ["+stimulus=stimulus.txt", "+waveform=model.dat",
                                   "+model_params=params.txt", "+model_noise=0"])
     found = model.x8_conversions(measure.load(str(tmp_path / "model.dat")))
-    assert [round(conversion["vout"], 3) for conversion in found] == list(model.OUTPUTS)
+    plan = model.planned()
+    assert [round(conversion["vout"], 3) for conversion in found] == [
+        -output if crossed else output for output, crossed in plan]
+    assert [conversion["sign"] for conversion in found] == [crossed for _, crossed in plan]
     gain = 10 ** (100.0 / 20)
     beta = 300 / (2400 + 300 + 300)
     for conversion in found:
-        ideal = 8 * conversion["vin"]
+        ideal = (-8 if conversion["sign"] else 8) * conversion["vin"]
         assert conversion["vout"] == pytest.approx(ideal / (1 + 1 / (gain * beta)), abs=2e-6)
 
 
@@ -225,7 +305,21 @@ def test_model_refuses_a_short_parameter_file(tmp_path):
     _, table = model.stimulus(1.8)
     (tmp_path / "stimulus.txt").write_text(table)
     lines = open(os.path.join(CASES, "model_params.txt")).read().splitlines()
-    (tmp_path / "params.txt").write_text("\n".join(lines[:-1]) + "\n")
+    for dropped in ("swing_v", "flicker_nv_1k"):
+        kept = [line for line in lines if line.split()[0] != dropped]
+        assert len(kept) == len(lines) - 1
+        (tmp_path / "params.txt").write_text("\n".join(kept) + "\n")
+        with pytest.raises(model.ModelError):
+            run_tb(tmp_path, "model_tb", ["+stimulus=stimulus.txt", "+waveform=model.dat",
+                                          "+model_params=params.txt", "+model_noise=0"])
+
+
+def test_model_refuses_a_stimulus_without_chop(tmp_path):
+    _, table = model.stimulus(1.8)
+    lines = table.splitlines()
+    lines[2] = " ".join(lines[2].split()[:3])
+    (tmp_path / "stimulus.txt").write_text("\n".join(lines) + "\n")
+    shutil.copy(os.path.join(CASES, "model_params.txt"), tmp_path / "params.txt")
     with pytest.raises(model.ModelError):
         run_tb(tmp_path, "model_tb", ["+stimulus=stimulus.txt", "+waveform=model.dat",
                                       "+model_params=params.txt", "+model_noise=0"])
@@ -266,7 +360,8 @@ def test_model_clips_at_its_swing(tmp_path):
     _, table = model.stimulus(1.8)
     lines = table.splitlines()
     # the +0.8 V conversion asks for 2.4 V instead, beyond the 1.6 V swing of the parameter file
-    lines[3] = " ".join(lines[3].split()[:1] + ["0.85", "0.55"])
+    words = lines[3].split()
+    lines[3] = " ".join([words[0], "0.85", "0.55", words[3]])
     (tmp_path / "stimulus.txt").write_text("\n".join(lines) + "\n")
     shutil.copy(os.path.join(CASES, "model_params.txt"), tmp_path / "params.txt")
     run_tb(tmp_path, "model_tb", ["+stimulus=stimulus.txt", "+waveform=model.dat",

@@ -1,16 +1,18 @@
 `timescale 1ns/1ps
 
-// An ideal stand-in for rtl/lugsca_model.sv with the same ports and plusargs. The logic bench's
-// tests copy it and change one line to make the faults that the bench must catch.
+// An ideal stand-in for rtl/lugsca_model.sv with the same ports, plusargs and swap net. The logic
+// bench's tests copy it and change one line to make the faults that the bench must catch.
 module lugsca_model (
     input  real  vinp, vinn,
     output real  voutp, voutn,
     input  real  vcm,
     input  logic phi1, phi2,
     input  logic gain,
+    input  logic chop,
     input  logic rst_n,
     output logic range,
     output logic ready,
+    output logic sign,
     input  real  vdd, vss
 );
 
@@ -24,6 +26,7 @@ module lugsca_model (
     localparam integer noise_uv = 1000;
 
     logic preset;
+    logic swap;
     real sampled;
     real target;
     real difference;
@@ -31,8 +34,8 @@ module lugsca_model (
     integer seed;
 
     gain_ctrl control (
-        .phi1(phi1), .gain(gain), .rst_n(rst_n),
-        .x8(range), .ready(ready), .preset(preset)
+        .phi1(phi1), .phi2(phi2), .gain(gain), .chop(chop), .rst_n(rst_n),
+        .x8(range), .ready(ready), .preset(preset), .swap(swap), .sign(sign)
     );
 
     initial begin
@@ -45,7 +48,7 @@ module lugsca_model (
         difference = 0.0;
     end
 
-    always @(negedge phi1) sampled = vinp - vinn;
+    always @(negedge phi1) sampled = swap ? vinn - vinp : vinp - vinn;
 
     always @(posedge phi2) begin
         target = (range ? 8.0 : 2.0) * gain_scale * (1.0 - gain_error) * sampled + output_offset;

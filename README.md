@@ -160,60 +160,21 @@ corner would run every row again; `make crossings` keeps it as a recorded run.
 ## Model and logic
 
 rtl/lugsca_model.sv is a real-number SystemVerilog model of the whole stage with the top
-level's ports, the real gain_ctrl inside, for the chip's simulations (datasheet, Real-number
-model). The command bench model (benches/model.py) takes its parameters from block runs at each
-corner through the configured cells, so the drawn leaves are their extraction: the OTA's gain
-and its fall over a DC sweep of its differential output, the x8 loop's crossover and phase
-margin, the slew rate of one full-scale conversion and the noise of both phases. It then runs
-six x8 conversions (0, +0.8, -0.8, +0.4, -0.25 and +0.6 V) on the transistors and on the model
-in Icarus with one stimulus, and prints model_agreement's figure, the worst difference of the
-settled outputs, and the model's SFDR from 4096 conversions of a coherent sine at 1.6 V
-peak-to-peak. model_params runs the block runs alone, for the project's row model_gain (at least
-85 dB, the specification's bound on the OTA), which the planted fault booster_tail_open fails:
-the NMOS booster's tail bias mistyped in spice/ota.spice drops the gain to 73 dB at tt and to
-36 dB at ss_hot and ff_hot.
+level's ports and the real gain_ctrl inside, for the chip's simulations. The command bench
+model (benches/model.py) takes its parameters from block runs at each corner through the
+configured cells, so the drawn leaves are their extraction, then runs one stimulus on the
+transistors and on the model and prints model_agreement, the worst difference of the settled
+outputs, and the model's SFDR. model_params runs the block runs alone, for the project's row
+model_gain, which the planted fault booster_tail_open (the NMOS booster's tail bias mistyped)
+fails. The datasheet (Real-number model) gives the equations, the parameters at every corner
+and what the model leaves out.
 
-| corner | model_agreement | sfdr | model_gain | swing | tau1 | SR |
-|---|---|---|---|---|---|---|
-| tt | 0.0011 % FS | 82.2 dB | 108.7 dB | 1.55 V | 7.86 ns | 87.7 V/us |
-| ss_cold | 0.0012 % FS | 83.5 dB | 107.7 dB | 1.47 V | 9.22 ns | 69.3 V/us |
-| ss_hot | 0.0030 % FS | 81.0 dB | 105.1 dB | 1.37 V | 9.85 ns | 74.1 V/us |
-| ff_cold | 0.0015 % FS | 83.2 dB | 110.8 dB | 1.70 V | 6.10 ns | 104.4 V/us |
-| ff_hot | 0.0038 % FS | 80.4 dB | 103.2 dB | 1.42 V | 5.58 ns | 119.2 V/us |
-
-The first three columns are the CI run of commit bd8ecce, and the parameters are from `signoff
-sim signoff/lugsca.toml model` at the five corners on the same commit (datasheet, Real-number
-model, for all of them). The model's settled outputs lie within 61 uV of the transistors' at
-every corner, against the 1.6 mV that 0.1% of full scale allows, and both settle fully within
-phase 2. The SFDR is set by the model's noise floor. The model bench took 290 s of CPU for the
-five corners in that `signoff sim` run (about 58 s a corner), and model_params about 25 s a
-corner at ss_hot alone.
-
-benches/logic_tb.sv checks the model and gain_ctrl in Icarus: the range latency of three phi1
-edges in both directions, ready after reset, reset asserted mid-run, a gain pin moved 0.2 ns
-before and after a phi1 edge (the range must follow on the third or fourth edge and move once),
-and each conversion's output against the range reported for it, with noise off and on.
-benches/logic_reset_tb.sv starts every input and register unknown, asserts rst_n, and counts
-unknown or floating outputs at each phi1 edge after it, on the RTL and on the gate-level netlist
-with the kit's standard-cell Verilog models. flow/run.sh takes gain_ctrl through the stock
-OpenROAD flow (sky130hd) with phi1 at 2 MHz, the loads of clkgen's inputs, input and output
-delays and the gain pin as an asynchronous input, and times the routed design in OpenSTA at the
-kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with 5% derates. The
-planted fault sync_stage_dropped loads the range register from the first synchroniser stage and
-fails logic_bench.
-
-| figure | value (CI run of commit bd8ecce) |
-|---|---|
-| logic bench | 0 failures of 648 checks, with noise off and on |
-| reset test | 0 unknown of 178 outputs checked (89 on the RTL, 89 on the gates) |
-| setup slack, slow and fast | 97.92 ns and 99.14 ns |
-| hold slack, slow and fast | 0.594 ns and 0.144 ns |
-| routing, antenna and DRC violations | 0 |
-
-The flow uses the kit's ss 100 C 1.60 V and ff -40 C 1.95 V libraries, since the kit has no
-125 C Liberty. x8, preset and ready are budgeted to settle within 100 ns of phi1 rising, so
-setup shows 98 ns of slack, and hold at the fast corner is the telling figure. The logic bench
-and the reset test take about 2 s, and the flow about 80 s of CPU.
+benches/logic_tb.sv checks the model and gain_ctrl in Icarus, and benches/logic_reset_tb.sv
+starts every input and register unknown and counts unknown outputs after reset, on the RTL and
+on the gate-level netlist. flow/run.sh takes gain_ctrl through the stock OpenROAD flow
+(sky130hd) and times it at the kit's slow and fast libraries with 5% derates (datasheet,
+Timing). The planted fault sync_stage_dropped loads the range register from the first
+synchroniser stage and fails logic_bench.
 
 ## Layout
 
@@ -242,46 +203,6 @@ the end of the PMOS mirror row beside a dummy; in cmfb the reset switch mpre_cmc
 device, sits on the centre line. signoff/lugsca_ota.toml checks all five with zero DRC errors (KLayout and Magic) and
 an LVS match, and its planted fault cascode_via_missing (the PMOS cascodes' drain vias left
 out) fails LVS.
-
-## CI time
-
-| run | commit | started (UTC) | wall time | CPU time (user and system) |
-|---|---|---|---|---|
-| model, logic and flow in | bd8ecce | 13:10 | 10.3 min | 2330 s, beside 842afb0's run |
-| schematic | 842afb0 | 13:13 | 21.9 min | 6625 s, beside bd8ecce's run |
-| model, logic and flow in | 289c229 | 13:51 | 6.4 min | 2066 s, alone |
-| schematic | 842afb0 | 13:58 | 16.5 min | 6029 s, alone |
-| last landed, no model, logic or flow | 357734f | 14:22 | 4.4 min | 1296 s, alone |
-
-Each is `.ci/run` under `/usr/bin/time` in a clean clone with an empty HOME, on this machine (8
-cores) in this session. Commit 289c229 differs from bd8ecce in the model's code layout and the
-documents, and gave the same figures. Run alone, the design with its drawn cells extracted, the
-model, the logic bench and the flow takes 0.34 of 842afb0's CPU time (0.35 for the pair that
-ran side by side), against the 0.6 that LUGSCA architecture (Verification) allows once the model
-and the flow are in. On a 2-core machine three times slower this is about 2066 s x 3 / 2, some
-52 minutes of CI's 120. In the previous session on this machine 842afb0 took 4763, 8001 and
-7750 s in three runs with the same figures, so its CPU time moves with the machine's state by
-more than half; against its fastest run 289c229 takes 0.43. Against the last landed commit,
-357734f, the model, model_params and its fault, the logic bench, the flow and their tests add
-770 s (2066 s against 1296 s, both alone).
-
-Each bench alone at tt on the extracted cells, one `signoff sim signoff/lugsca.toml BENCH
---corner tt` under `/usr/bin/time` with nothing else running: stage, settle, startup and
-gainerr on commit 644f77b at 11:40, the others on the working tree of commit 7b3b629 at 09:38,
-whose decks for them are the same.
-
-| bench | CPU time alone at tt |
-|---|---|
-| ota | 8.1 s, 1.4 s of it in ngspice |
-| loops | 19.8 s |
-| startup | 5.4 s, three ramps |
-| noise | 12.3 s |
-| offset | 33.8 s, 30 samples |
-| settle | 40.4 s |
-| stage | 77.5 s |
-| gainerr | 31.7 s a run, 31 runs in CI |
-
-The budget of the whole run, fault reruns included, is in doc/ci_budget.md.
 
 ## Operating point
 

@@ -32,8 +32,8 @@ cells, and what CI runs of it.
 | total | | | 2680 s |
 
 The whole CI run of commit 289c229, which has the model, the logic bench and the flow, took
-2066 s of CPU alone, and commit 842afb0 6029 s alone, on this machine in one session (README,
-CI time); the table's sum is an estimate from single runs, each measured alone, and the model and
+2066 s of CPU alone, and commit 842afb0 6029 s alone, on this machine in one session (Whole
+CI runs, below); the table's sum is an estimate from single runs, each measured alone, and the model and
 model_params rows are from `signoff sim` runs of the five corners together. Before them, commit
 644f77b took 1864 s and 1980 s. Stage, settle, startup and gainerr alone were measured at 11:40
 UTC in the previous session, the rest at 09:38, and the machine's speed moved by about 15%
@@ -61,7 +61,7 @@ comparisons are listed after it.
 - The model's planted fault, booster_tail_open, fails model_gain on the bench model_params,
   which runs only the block runs, instead of a row of the model bench with its short stage.
 - The model's slew run stops at 300 ns with a 0.5 ns step instead of 400 ns with 0.2 ns: the
-  slew rate moved by 0.8% in 60% of the time (the deck's comment).
+  slew rate moved by 0.8% in 60% of the time (88.1 against 88.8 V/us at tt).
 
 Comparisons behind the settings:
 
@@ -100,3 +100,41 @@ adds only documents to it).
   faster within the spread of the machine's timings (gainerr's 30 samples under the
   trapezoidal method moved no figure by more than 5e-4 % of gain).
 - Dropping the extraction's couplings under 1 fF: no faster.
+
+## Whole CI runs
+
+| run | commit | started (UTC) | wall time | CPU time (user and system) |
+|---|---|---|---|---|
+| model, logic and flow in | bd8ecce | 13:10 | 10.3 min | 2330 s, beside 842afb0's run |
+| schematic | 842afb0 | 13:13 | 21.9 min | 6625 s, beside bd8ecce's run |
+| model, logic and flow in | 289c229 | 13:51 | 6.4 min | 2066 s, alone |
+| schematic | 842afb0 | 13:58 | 16.5 min | 6029 s, alone |
+| last landed, no model, logic or flow | 357734f | 14:22 | 4.4 min | 1296 s, alone |
+
+Each is `.ci/run` under `/usr/bin/time` in a clean clone with an empty HOME, on this machine (8
+cores) in this session. Commit 289c229 differs from bd8ecce in the model's code layout and the
+documents, and gave the same figures. Run alone, the design with its drawn cells extracted, the
+model, the logic bench and the flow takes 0.34 of 842afb0's CPU time (0.35 for the pair that
+ran side by side), against the 0.6 that LUGSCA architecture (Verification) allows once the model
+and the flow are in. On a 2-core machine three times slower this is about 2066 s x 3 / 2, some
+52 minutes of CI's 120. In the previous session on this machine 842afb0 took 4763, 8001 and
+7750 s in three runs with the same figures, so its CPU time moves with the machine's state by
+more than half; against its fastest run 289c229 takes 0.43. Against the last landed commit,
+357734f, the model, model_params and its fault, the logic bench, the flow and their tests add
+770 s (2066 s against 1296 s, both alone).
+
+Each bench alone at tt on the extracted cells, one `signoff sim signoff/lugsca.toml BENCH
+--corner tt` under `/usr/bin/time` with nothing else running: stage, settle, startup and
+gainerr on commit 644f77b at 11:40, the others on the working tree of commit 7b3b629 at 09:38,
+whose decks for them are the same.
+
+| bench | CPU time alone at tt |
+|---|---|
+| ota | 8.1 s, 1.4 s of it in ngspice |
+| loops | 19.8 s |
+| startup | 5.4 s, three ramps |
+| noise | 12.3 s |
+| offset | 33.8 s, 30 samples |
+| settle | 40.4 s |
+| stage | 77.5 s |
+| gainerr | 31.7 s a run, 31 runs in CI |

@@ -42,8 +42,10 @@ phase 2.
 | vcm | input | 0.9 V reference, at most 500 ohm behind 20 pF |
 | phi1, phi2 | input | two-phase non-overlapping clocks, 2 MHz, CMOS levels, at least 8 ns non-overlap |
 | gain | input | 1 selects x8, 0 selects x2; asynchronous, synchronised on phi1 |
+| chop | input | 1 selects the chopped mode; asynchronous, synchronised on phi1 |
 | rst_n | input | asynchronous reset, active low |
 | range | output | 1 while the conversion in progress is taken in x8 |
+| sign | output | 1 while the conversion in phase 2 sampled the tap crossed; 0 with chop low |
 | ready | output | high from the third rising edge of phi1 after reset is released |
 | vdd, vss | supply | 1.7 to 1.9 V |
 
@@ -132,6 +134,48 @@ rather than the period's 499 ns. The loads are clkgen's gate capacitance on x8 (
 wiring) and preset (19 fF), and 15 fF on ready. The gain pin and rst_n are asynchronous and
 have false paths into their first flops.
 
+## Chopped mode
+
+With chop high the stage alternates the polarity with which it samples the tap, one conversion
+to the next. On a straight conversion side p's bottom plates sample vinp and side n's sample
+vinn, as in the plain mode. On a crossed conversion each input switch's crossed twin, on the
+same bottom plate, samples the other tap instead. No switch is added in series with the
+signal, so the feedback factor, the settling and the load on the taps are those of the plain
+mode. The output of conversion k is
+
+    vout(k) = s(k) G (vinp - vinn) + Vos / beta,   s(k) = +1 straight, -1 crossed
+
+The OTA's offset, the summing-node switches' charge injection, the CMFB's residue and the OTA's
+flicker noise keep their sign while the signal follows s. The back end multiplies each result
+by s, which the sign pin reports (s = 1 - 2 sign), and averages a straight and a crossed
+conversion of one range, so these terms cancel and the signal adds.
+
+| signal | made from | changes |
+|---|---|---|
+| chop synchronised | two flops on the rising edge of phi1 | a change of chop applies from a whole conversion, like a change of gain |
+| swap | toggles on the rising edge of phi2 while the synchronised chop is high | cleared with chop low, in reset, and on the phi2 edge at which a range change is pending |
+| sign | loaded from swap on the same rising edge of phi2, before swap toggles | valid through phase 2 and when the SAR samples at its end |
+| p1d_s, p1d_c, p1dx_s, p1dx_c | clkgen's input phase gated by swap, each enable gated by its twin's complement | never high together (break before make), reset included |
+
+swap moves only on the rising edge of phi2, after the input switches have opened, so the
+decode never changes while the tap is sampled. Reset clears swap and sign at once and can do so
+in phase 1 while an input phase is high, which the break-before-make decode absorbs.
+
+Pairing rule. Only a straight and a crossed conversion of one range cancel the offset, because
+the output offset is the same in both ranges while the gain is not. Every run of one range
+therefore starts straight, and the back end averages pairs within one range, using the range
+and sign outputs. A pair that straddles a range change, or one whose first conversion is
+crossed, is discarded.
+
+Full scale. The output offset shifts both polarities of one input, so it takes its share at
+both ends of the range. The chopped mode's full scale is 0.75 V a side of differential output
+(x8: plus and minus 93.75 mV at the input, x2: plus and minus 375 mV), and the back end must
+discard a pair that holds an end code of the SAR.
+
+@@CHOPTABLE
+
+@@CHOPRECORD
+
 ## Typical characteristics
 
 ![x8 settling](plots/settling_x8.png)
@@ -168,9 +212,21 @@ where vid is the OTA's static input for an output v and beta = Cf / (Cs + Cf + C
 enters only the finite-gain term). The settled value is limited to the OTA's swing. Through
 phase 2 the output slews at SR until it lies within
 SR tau1 of the settled value, then follows the dominant closed-loop pole tau1 and the second pole
-tau2, in steps of 0.5 ns. Both phases' noise is a seeded Gaussian draw, referred to the output
-with the x8 gain in either range. The outputs are reset to vcm in phase 1 and held at vcm while
-preset is high. Plusargs: +model_params=FILE (a parameter file), +model_noise=0, +model_seed=N.
+tau2, in steps of 0.5 ns. Both phases' white noise is a seeded Gaussian draw, referred to the
+output with the x8 gain in either range. The OTA's flicker noise is a second seeded process,
+the sum of ten first-order processes with corners a half decade apart from 10 Hz to 1 MHz,
+stepped once a conversion, whose density is K/f with K = Sf(1 kHz) x 1 kHz. The noise bench
+integrates the amplifying phase from 1 kHz, so its total already holds the flicker from 1 kHz
+up as if it were white, and the white draw keeps only the rest,
+
+    white^2 = noise_amplifying^2 - K ln(1 MHz / 1 kHz)
+
+The OTA's input offset Vos is added in phase 2 as Vos / beta, with the same sign in straight and
+crossed conversions. In the chopped mode the model samples G (vinn - vinp) on a crossed
+conversion, as swap and sign of the real gain_ctrl select. The outputs are reset to vcm in
+phase 1 and held at vcm while preset is high. Plusargs: +model_params=FILE (a parameter file),
++model_noise=0, +model_seed=N (the flicker process takes N + 7919), +model_offset_uv=V (the
+OTA's input offset, 0 by default).
 
 The model bench (benches/model.py, a command bench) takes every parameter from block runs at
 each corner: A0 from the OTA's small-signal gain at 0.9 V output common mode, a2 and a4 fitted
@@ -197,12 +253,11 @@ above 40 dB out to 1.7 V there. Noise here is at each corner's own temperature; 
 held at 125 C. The model's
 SFDR is set by its own noise floor (4096 conversions of a coherent sine of 127 cycles, noise on):
 the gain's fall with swing puts the third harmonic about 89 dB below the signal at ss_hot and
-further below at the other corners, estimated from a2 and a4. The model leaves out: the
-output offset and every mismatch, charge injection and clock feedthrough, the CMFB's dynamics
+further below at the other corners, estimated from a2 and a4. The model leaves out: every
+mismatch but the OTA's offset, charge injection and clock feedthrough, the CMFB's dynamics
 and the output common mode (it holds vcm exactly), the boosters' pole-zero doublet as a separate
 slow term, the input tracking through the tap's source impedance, the supply's effect beyond the
-corner's parameters, and the shape of the output's approach to its swing. Its noise is white from conversion to
-conversion; the flicker noise of the sinks appears only in the rms values it draws.
+corner's parameters, and the shape of the output's approach to its swing.
 
 ## Application notes
 
