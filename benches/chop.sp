@@ -11,7 +11,7 @@ lugsca chopped mode, straight and crossed pairs in x8 and x2, ending in a reset
 .param trel=0.37u
 .param tedge1=0.51u
 .param tin={tedge1-150n}
-.param treset={tedge1+12*period+100n}
+.param treset={tedge1+10*period+100n}
 .param tstop={treset+40n}
 
 vsup vdd_source 0 pwl(0 0 0.2u {vdd})
@@ -32,21 +32,20 @@ rchop chop_src chop 1k
 vrst rst_src 0 pwl(0 0 {trel} 0 {trel+1n} {vdd} {treset} {vdd} {treset+1n} 0)
 rrst rst_src rst_n 1k
 
-* the gain pin falls before the eighth phi1 edge after release, so the range register follows
-* on the tenth and swap is cleared on the phi2 edge before it, after a straight x8 conversion
-vgain gain_src 0 pwl(0 {vdd} {tin+7*period} {vdd} {tin+7*period+1n} 0)
+* the gain pin falls before the sixth phi1 edge after release, so the range register follows
+* on the eighth and swap is cleared on the phi2 edge before it, after a straight x8 conversion
+vgain gain_src 0 pwl(0 {vdd} {tin+5*period} {vdd} {tin+5*period+1n} 0)
 rgain gain_src gain 1k
 
-* sense taps through 1 kohm, at 0.7 V common mode: x8 pairs at 0, +0.75 and -0.75 V of output,
-* one straight x8 conversion at +0.4 V, then an x2 pair at +0.75 V and x2 conversions at -0.4 V
+* sense taps through 1 kohm, at 0.7 V common mode: x8 pairs at 0 and +0.75 V of output, whose
+* crossed conversion swings to -0.75 V, one straight x8 conversion at +0.4 V, then an x2 pair at
+* +0.75 V and x2 conversions at -0.4 V
 vinp_source vinp 0 pwl(0 0.7 {tin+4*period} 0.7 {tin+4*period+1n} 0.746875
-+ {tin+6*period} 0.746875 {tin+6*period+1n} 0.653125 {tin+8*period} 0.653125
-+ {tin+8*period+1n} 0.725 {tin+9*period} 0.725 {tin+9*period+1n} 0.8875
-+ {tin+11*period} 0.8875 {tin+11*period+1n} 0.6)
++ {tin+6*period} 0.746875 {tin+6*period+1n} 0.725 {tin+7*period} 0.725 {tin+7*period+1n} 0.8875
++ {tin+9*period} 0.8875 {tin+9*period+1n} 0.6)
 vinn_source vinn 0 pwl(0 0.7 {tin+4*period} 0.7 {tin+4*period+1n} 0.653125
-+ {tin+6*period} 0.653125 {tin+6*period+1n} 0.746875 {tin+8*period} 0.746875
-+ {tin+8*period+1n} 0.675 {tin+9*period} 0.675 {tin+9*period+1n} 0.5125
-+ {tin+11*period} 0.5125 {tin+11*period+1n} 0.8)
++ {tin+6*period} 0.653125 {tin+6*period+1n} 0.675 {tin+7*period} 0.675 {tin+7*period+1n} 0.5125
++ {tin+9*period} 0.5125 {tin+9*period+1n} 0.8)
 rinp vinp pin_inp 1k
 rinn vinn pin_inn 1k
 

@@ -44,9 +44,10 @@ PERIOD = 500e-9
 RELEASE = 0.37e-6
 TAP_CM = 0.7
 OUTPUTS = (0.0, 0.8, -0.8, 0.4, -0.25, 0.6)
-# then a straight and a crossed conversion of this output. Chop rises with the last plain
-# conversion's input, and its two synchroniser flops hold swap low until the straight one's phase 2.
-PAIR_OUTPUT = 0.4
+# the last of them is also the straight half of a chopped pair, and a crossed conversion of the
+# same output follows. Chop rises with the input two conversions before the crossed one, and its
+# two synchroniser flops hold swap low until the straight one's phase 2.
+PAIR_OUTPUT = OUTPUTS[-1]
 
 # the coherent sine: 127 cycles in 4096 conversions, 1.6 V peak-to-peak of differential output
 SINE_SAMPLES = 4096
@@ -268,13 +269,13 @@ def parameters(block_figures, swing):
 
 def planned():
     """Ideal output and sign of every judged conversion of the stimulus, in order."""
-    return [(output, False) for output in OUTPUTS] + [(PAIR_OUTPUT, False), (PAIR_OUTPUT, True)]
+    return [(output, False) for output in OUTPUTS] + [(PAIR_OUTPUT, True)]
 
 
 def stimulus(supply):
     """The same clocks, chop and inputs as SPICE sources and as the model testbench's table."""
     first = math.floor((RELEASE - 10e-9) / PERIOD) + 3
-    chop_from = len(OUTPUTS) - 1
+    chop_from = len(OUTPUTS) - 2
     changes = [(0.0, TAP_CM, TAP_CM, 0)]
     for index, (output, crossed) in enumerate(planned()):
         when = (first + index) * PERIOD + 10e-9 - 150e-9

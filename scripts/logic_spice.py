@@ -29,7 +29,10 @@ def kit_pins(path):
 
 def net_names(module):
     names = {0: "vss", 1: "vdd"}
-    ranked = sorted(module["netnames"].items(), key=lambda item: (item[1].get("hide_name", 0), item[0]))
+    # a port keeps its own name where an internal register shares its net, as when yosys
+    # merges a register with the one driving the port
+    ranked = sorted(module["netnames"].items(),
+                    key=lambda item: (item[0] not in module["ports"], item[1].get("hide_name", 0), item[0]))
     for name, net in ranked:
         clean = re.sub(r"[^A-Za-z0-9_]", "_", name.lstrip("\\")).strip("_")
         width = len(net["bits"])

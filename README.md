@@ -11,13 +11,14 @@ with start-up, bottom-plate sampling on cap_mim_m3_1 units and transmission-gate
 complete the stage.
 
 ```
- vinp --[TG p1d]--+-- A: 2 x Cs --+                  +--- Cf ---+
-                  +-- B: 6 x Cs --+ sum_p -----------|-        +|--- voutp --- 1 pF
-          [TG p2] bottom-plate short                 |   ota    |
-                  +-- B: 6 x Cs --+ sum_n -----------|+        -|--- voutn --- 1 pF
- vinn --[TG p1d]--+-- A: 2 x Cs --+                  +--- Cf ---+
- vcm ---[TG p1] summing nodes, output short, CMFB refresh       bias --- every bias current
- phi1, phi2, gain, rst_n --- gain_ctrl --- clkgen --- switch gates;   range, ready --- SAR
+ vinp --[TG p1d_s]--+--+-- A: 2 x Cs --+                  +--- Cf ---+
+ vinn --[TG p1d_c]--+  +-- B: 6 x Cs --+ sum_p -----------|-        +|--- voutp --- 1 pF
+               [TG p2] bottom-plate short                 |   ota    |
+ vinp --[TG p1d_c]--+  +-- B: 6 x Cs --+ sum_n -----------|+        -|--- voutn --- 1 pF
+ vinn --[TG p1d_s]--+--+-- A: 2 x Cs --+                  +--- Cf ---+
+ vcm ---[TG p1] summing nodes, output short, CMFB refresh            bias --- every bias current
+ phi1, phi2, gain, chop, rst_n --- gain_ctrl --- clkgen --- switch gates
+                                   range, ready, sign --- SAR
 ```
 
 Each side samples the tap on eight 300 fF units (2.4 pF) in phase 1. In phase 2 the bottom
@@ -25,6 +26,13 @@ plates of the two sides are shorted and the charge moves onto one 300 fF feedbac
 the differential gain is Cs/Cf and the tap's common mode is rejected. In x2 only group A
 samples the tap, and group B holds its bottom plates at vcm, so the feedback factor and the
 settling are the same in both ranges.
+
+With chop high the stage alternates the polarity of its sampling. Each input switch has a
+crossed twin on the same bottom plate, tied to the other tap, and on every second conversion
+the twins sample in its place. The sign output reports which conversions were crossed, so the
+back end cancels the OTA's offset and flicker noise by averaging a straight and a crossed
+conversion of one range (datasheet, Chopped mode). With chop low the twins stay off and the
+stage works as before.
 
 ## Results
 

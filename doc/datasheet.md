@@ -15,13 +15,14 @@ on cap_mim_m3_1 units and transmission-gate switches.
 ## Function
 
 ```
- vinp --[TG p1d]--+-- A: 2 x Cs --+                  +--- Cf ---+
-                  +-- B: 6 x Cs --+ sum_p -----------|-        +|--- voutp --- 1 pF
-          [TG p2] bottom-plate short                 |   ota    |
-                  +-- B: 6 x Cs --+ sum_n -----------|+        -|--- voutn --- 1 pF
- vinn --[TG p1d]--+-- A: 2 x Cs --+                  +--- Cf ---+
- vcm ---[TG p1] summing nodes, output short, CMFB refresh       bias --- every bias current
- phi1, phi2, gain, rst_n --- gain_ctrl --- clkgen --- switch gates;   range, ready --- SAR
+ vinp --[TG p1d_s]--+--+-- A: 2 x Cs --+                  +--- Cf ---+
+ vinn --[TG p1d_c]--+  +-- B: 6 x Cs --+ sum_p -----------|-        +|--- voutp --- 1 pF
+               [TG p2] bottom-plate short                 |   ota    |
+ vinp --[TG p1d_c]--+  +-- B: 6 x Cs --+ sum_n -----------|+        -|--- voutn --- 1 pF
+ vinn --[TG p1d_s]--+--+-- A: 2 x Cs --+                  +--- Cf ---+
+ vcm ---[TG p1] summing nodes, output short, CMFB refresh            bias --- every bias current
+ phi1, phi2, gain, chop, rst_n --- gain_ctrl --- clkgen --- switch gates
+                                   range, ready, sign --- SAR
 ```
 
 In phase 1 (phi1 high) each side samples the tap on eight 300 fF units (2.4 pF) while the summing
@@ -31,7 +32,8 @@ plates of the two sides are shorted and the charge moves onto one 300 fF feedbac
 so the differential gain is Cs/Cf and the tap's common mode is rejected. In x2 only group A (two
 units) samples the tap and group B holds its bottom plates at vcm, so the feedback factor, the
 settling and the output noise are the same in both ranges. The output is valid at the end of
-phase 2.
+phase 2. The crossed input switches (p1d_c) act only in the chopped mode (Chopped mode,
+below).
 
 ## Ports
 
