@@ -139,8 +139,12 @@ plot: setup all layout
 	signoff sim $(CONFIG) stage --corner tt --out build/signoff/plot
 	python3 scripts/plot_stage.py $(STAGE_TABLE) doc/plots/stage_tt.png --title "stage bench, tt, extracted"
 
+# at most four runs at a time: each whole-stage run carries about 550 MB of per-device model
+# data, and eight side by side took 30% more CPU time each than four
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -lt 4 ] && echo $$n || echo 4)
+
 signoff: all layout
-	signoff run $(CONFIG)
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 check: setup all
 	python3 -m pytest -q tests
@@ -148,7 +152,7 @@ check: setup all
 test: all layout check
 	@echo "pending rows (signoff/pending):"; sed 's/^/  /' signoff/pending
 	@set -o pipefail; mkdir -p build; status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log || status=1; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config | tee build/$$(basename $$config .toml).signoff.log || status=1; \
 	done; exit $$status
 
 clean:

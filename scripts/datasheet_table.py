@@ -35,6 +35,11 @@ ROWS = (
     ("model_agreement", "model against transistors, x8", "settled outputs", "0.1 % FS max",
      "model_agreement"),
     ("sfdr", "SFDR at 1.6 Vpp differential", "model, coherent sine", "72 dB min (stretch)", "sfdr"),
+    ("chop_function", "chopped mode, output times its sign", "x8 and x2 pairs, range change", "0.5 % FS max",
+     None),
+    ("chop_offset", "chopped mode, residual offset of a pair", "x8, 0 V, input-referred", "+-20 uV max",
+     None),
+    ("chop_overlap", "straight and crossed switches on together", "reset included", "0 ns max", None),
 )
 
 

@@ -262,19 +262,21 @@ corners and the main curves.
 | cmfb | xschem/cmfb.sch | switched-capacitor CMFB on cap_mim_m3_1, its switches and the reset preset |
 | bias | xschem/bias.sch | beta multiplier on res_high_po with start-up, cascoded mirrors for every bias current, vcasn and vcasp |
 | tgate | xschem/tgate.sch | lvt transmission gate with half-size dummies |
-| clkgen | xschem/clkgen.sch | phase buffers, the delayed-fall input phase, x8 gating, complementary outputs, reset state |
+| clkgen | xschem/clkgen.sch | phase buffers, the delayed-fall input phase, x8 gating, the break-before-make straight and crossed decode, complementary outputs, reset state |
 | ota | spice/ota.spice | ota_core, both boosters and cmfb, with cmc brought out |
-| sampler | spice/sampler.spice | groups A and B of eight units a side, feedback units and their switches |
+| sampler | spice/sampler.spice | groups A and B of eight units a side, feedback units and their switches, and a crossed twin of every input switch |
 | lugsca | spice/lugsca.spice | top level: ota, sampler, bias, clkgen and gain_ctrl |
-| gain_ctrl | rtl/gain_ctrl.sv | synchroniser, range register, ready and the preset request, mapped by Yosys onto sky130_fd_sc_hd |
+| gain_ctrl | rtl/gain_ctrl.sv | gain and chop synchronisers, range register, ready, the preset request, and the swap and sign registers on phi2, mapped by Yosys onto sky130_fd_sc_hd |
 
 All seven leaves are drawn xschem schematics, each the file that is edited, with the reason for
 each size beside its device. ota_core, boost_n, boost_p, cmfb and bias have their supplies at
 the top and bottom and their two halves mirrored about a centre line. clkgen is drawn at
-transistor level in gate groups, the phase logic on the left and the seven driver groups on the
-right, and keeps its estimated wire loads on their nets. tgate and clkgen were typed out from
-device lists before; netgen matches each drawing against the old netlist ('Circuits match
-uniquely.', 4 and 206 devices) and their device parameters are identical. The netlists are
+transistor level in gate groups, the phase logic on the left and the nine driver groups on the
+right, and keeps its estimated wire loads on their nets. Its decode of the straight and crossed
+input enables is checked alone by benches/clkgen_decode.sp (`signoff sim diag/lugsca_extra.toml
+clkgen_decode`), outside CI. tgate and clkgen were first typed out from device lists, and netgen
+matched each drawing against its device list ('Circuits match uniquely.', 4 and 206 devices)
+before the decode was added. The netlists are
 written by xschem in the build. gain_ctrl is synthesised by scripts/synth_logic.tcl and written
 as calls of the kit's standard cells by scripts/logic_spice.py, so ngspice simulates the cells'
 transistors. ota_core, boost_n, boost_p, cmfb and bias have a layout each (layout/NAME.tcl), and
@@ -311,6 +313,7 @@ leaves. These runs stay outside CI, and their results are recorded above:
 | `make layout-plot` | the PNG of ota_core's layout |
 | `make flow` | gain_ctrl through the stock OpenROAD flow into build/flow, as the flow bench runs it |
 | `make datasheet-plots` | settle, model_params, model and noise runs, and the datasheet's curves from them |
+| `make chop-record` | 4096 conversions on the model, plain and chopped, with the offset at 3 sigma, and the datasheet's curve of the mean of N against N |
 
 CI runs `.ci/run`, which calls `make test`.
 

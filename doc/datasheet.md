@@ -114,12 +114,16 @@ output offset is 15.5 mV rms (-36.3 to +17.2 mV) at tt. The gain errors above ex
 | reset pulse after vdd passes 1.7 V | 11.4 us minimum (10 us bias start-up limit and 1.4 us preset) |
 | ready after reset release | third rising edge of phi1 |
 | range after a change of the gain pin | third rising edge of phi1 (fourth if the pin moves within the synchroniser's setup) |
+| first crossed conversion after chop rises | on the third rising edge of phi1 (fourth if the pin moves within the synchroniser's setup), paired with the straight conversion before it |
+| sign | changes on the rising edge of phi2, valid through phase 2 |
 | output valid | end of phase 2, while ready is high |
 | input sampled | falling edge of phi1, plus 2.5 ns |
 
 While rst_n is low, clkgen holds p1 on and p2 off and the CMFB is preset, so the outputs sit at
 vcm and no conversion is reported. gain_ctrl clocks its two synchroniser flops and the range
 register on the rising edge of phi1, and range tells the SAR which range each conversion used.
+The chop synchroniser also runs on phi1, and the swap and sign registers on the rising edge of
+phi2.
 After routing by the stock OpenROAD flow (flow/run.sh), gain_ctrl meets timing at the kit's
 slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with 5% derates, in the CI run
 of commit bd8ecce:
@@ -133,8 +137,10 @@ of commit bd8ecce:
 x8, preset and ready are constrained to settle within 100 ns of the rising edge of phi1 (an
 output delay of 400 ns), which leaves 130 ns before phi1 falls, so setup shows 98 ns of slack
 rather than the period's 499 ns. The loads are clkgen's gate capacitance on x8 (27 fF with
-wiring) and preset (19 fF), and 15 fF on ready. The gain pin and rst_n are asynchronous and
-have false paths into their first flops.
+wiring) and preset (19 fF), and 15 fF on ready. swap and sign are constrained the same way
+against phi2, with 13 fF on swap (clkgen's two inverters and wiring) and 15 fF on sign. The
+paths from the phi1 registers into the phi2 registers are timed. The gain, chop and rst_n pins
+are asynchronous and have false paths into their first flops.
 
 ## Chopped mode
 
@@ -167,7 +173,10 @@ Pairing rule. Only a straight and a crossed conversion of one range cancel the o
 the output offset is the same in both ranges while the gain is not. Every run of one range
 therefore starts straight, and the back end averages pairs within one range, using the range
 and sign outputs. A pair that straddles a range change, or one whose first conversion is
-crossed, is discarded.
+crossed, is discarded. Note that with chop high through the release of reset the conversions
+before ready already alternate, so the first conversion reported in x2 can be crossed. The back
+end must pair by the sign output and not assume that the first reported conversion is
+straight.
 
 Full scale. The output offset shifts both polarities of one input, so it takes its share at
 both ends of the range. The chopped mode's full scale is 0.75 V a side of differential output
@@ -176,7 +185,34 @@ discard a pair that holds an end code of the SAR.
 
 @@CHOPTABLE
 
-@@CHOPRECORD
+Averaged noise. Chopping does not lower the noise of one conversion, and the mean of N
+de-chopped conversions lowers the white noise by the root of N. The OTA's flicker noise, which
+is correlated from one conversion to the next in the plain mode and sets a floor under its
+mean, moves to half the conversion rate and averages away with the white noise. `make
+chop-record` runs 4096 x8 conversions at a constant input of 0.75 V of output on the model
+(typical parameters, seed 1) with the OTA's offset at 3 sigma (4.155 mV, three times the 1.385
+mV sigma of the offset bench's tt run in the CI run of commit bd8ecce), once plain and once
+chopped, and gives the rms of the mean of N consecutive de-chopped results, input-referred at
+x8. The residual offset is the mean of all 4096 against the model's own output without offset
+or noise.
+
+| N | plain | chopped |
+|---|---|---|
+| 1 | 87.0 uV | |
+| 2 | 62.1 uV | 60.9 uV |
+| 16 | 24.8 uV | 21.3 uV |
+| 128 | 12.6 uV | 6.1 uV |
+| 1024 | 7.9 uV | 2.3 uV |
+| residual offset | 5193.7 uV | 1.05 uV |
+
+![mean of N conversions against N](plots/chop_average.png)
+
+The rms of the mean of 1024 rests on four blocks of the record, so it is known to about a third
+of its value. The plain mode's residual is the whole offset (41.6 mV at the output), and its
+mean of 1024 stays at about three times the white noise's share because of the flicker noise.
+The chopped residual of 1.05 uV is the record's own noise (the mean of 4096 conversions has
+about 1.4 uV rms). These are figures of the model, whose flicker density comes from the noise
+bench's amplifying phase (152.2 nV per root hertz at 1 kHz, input-referred, tt).
 
 ## Typical characteristics
 

@@ -258,3 +258,26 @@ for such an OTA, the sweep's differential servo is off for the gain at zero inpu
 runs from -1.7 to +1.7 V in 0.2 V steps, which leaves out the zero-output point where the
 broken OTA's operating point was not found at ss_hot. Under the fault the gain reads 73.3, 73.5,
 36.9, 73.2 and 36.2 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot.
+
+## The planted synchroniser fault stopped building with the chopped mode
+
+In the CI run of commit f0adf37 the fault sync_stage_dropped was not caught, because its build
+failed. The swap register reads the second gain synchroniser flop, so that flop now stays in
+the netlist, and under the fault (the range register loaded from the first flop) it holds the
+same value as the range register. Yosys merges the two, and scripts/logic_spice.py refused a
+port whose net also carried a register's name. The writer now names such a net after the port,
+and only two ports on one net are refused (tests/test_logic_spice.py).
+
+## The model cut a long parameter path
+
+rtl/lugsca_model.sv held the +model_params path in 64 characters, so a longer path kept only its
+last 64 and failed to open, or could have opened another file. The path now has 256 characters,
+as the testbenches' own paths do.
+
+## The model's flicker density read low at 1 kHz
+
+The first typical value of flicker_nv_1k (130.4 nV per root hertz) was the noise bench's
+density at 1 kHz as it stood, which holds the white floor and an 11% dip that the bench's 1
+Gohm DC paths make at that frequency (confirmed with 100 Gohm paths). The noise bench now fits
+K/f plus a white floor from 2 kHz to 31.6 kHz, which gives 152.2 nV at tt, and the model's
+typical value is that fit.
