@@ -191,7 +191,9 @@ case, its severity, the fix taken and the bench, row or run that covers it.
        conversion of one range (datasheet, Chopped mode).
      - The logic bench's first sign of every range run, in both directions (logic_bench), and
        the chop bench, whose x8 pairs sit before a range change and whose x2 pair after it,
-       at every corner (chop_function). @@R20
+       at every corner (chop_function).
+       In the CI run of commit 78198cc the logic bench passed its 2212 checks and
+       chop_function was at most 0.0084% FS (ff_hot).
    * - 21
      - Chopped, the output offset takes its share at both ends of full scale: with -36.3 mV
        of offset a crossed conversion at 0.78 V of output clips at the SAR's end code and the
@@ -199,8 +201,9 @@ case, its severity, the fix taken and the bench, row or run that covers it.
      - serious
      - The chopped mode's full scale is 0.75 V a side of differential output, and the back
        end discards a pair that holds an end code (datasheet, Chopped mode).
-     - The chop bench's pairs at plus and minus 0.75 V (chop_function), and the model's record
-       at 0.75 V with the offset at 3 sigma (``make chop-record``, datasheet, Chopped mode).
+     - The chop bench's x8 and x2 pairs at 0.75 V, whose crossed conversions swing the output
+       to -0.75 V (chop_function), and the model's record at 0.75 V with the offset at 3 sigma
+       (``make chop-record``, datasheet, Chopped mode).
    * - 22
      - The assembled stage cannot pass LVS: the routed gain_ctrl holds clock buffers and port
        buffers that the Yosys netlist lacks, and lugsca.spice keeps ideal wire loads.
@@ -216,7 +219,9 @@ case, its severity, the fix taken and the bench, row or run that covers it.
      - minor
      - chop_offset is a nominal row at every corner from the chop bench, judging the
        schematic's decode lines now and the drawn wiring later.
-     - chop_offset at every corner. @@R23
+     - chop_offset at every corner. In the CI run of commit 78198cc
+       the residual lies within 0.015 uV at every corner, the bench's numerical floor, as the
+       schematic holds no coupling from the decode lines to the summing nodes.
    * - 24
      - Reset clears swap asynchronously and can do so in phase 1 while p1d is high, so the
        straight and crossed twins could conduct together and short the taps.
@@ -224,7 +229,9 @@ case, its severity, the fix taken and the bench, row or run that covers it.
      - clkgen's decode is break before make: each twin's enable is gated by the other twin's
        final complement, so it rises only after the other has fallen.
      - chop_overlap at every corner, from the chop bench, which ends with reset asserted in
-       phase 1 of a crossed conversion. @@R24
+       phase 1 of a crossed conversion. The gap between the twins is at least 0.148 ns
+       (ff_cold) in the CI run of commit 78198cc, and clkgen's decode bench (outside CI) shows
+       at least 0.154 ns at every corner with reset clearing swap in phase 1.
    * - minor
      - The layout fault's build must rerun the patched script; ``make check`` must compare
        only the leaves that still have a device list; a shorter minimum reset needs a startup

@@ -32,7 +32,7 @@ ROWS = (
     ("power", "supply power", "2 MHz, tt", "5 mW max", None),
     ("function", "worst settled output error", "x8 and x2, from power-up", "0.5 % FS max", None),
     ("ota_offset", "OTA input offset, sigma", "tt, 30 samples", "1.5 mV max", None),
-    ("model_agreement", "model against transistors, x8", "settled outputs", "0.1 % FS max",
+    ("model_agreement", "model against transistors, x8", "settled outputs, one chopped pair", "0.1 % FS max",
      "model_agreement"),
     ("sfdr", "SFDR at 1.6 Vpp differential", "model, coherent sine", "72 dB min (stretch)", "sfdr"),
     ("chop_function", "chopped mode, output times its sign", "x8 and x2 pairs, range change", "0.5 % FS max",

@@ -40,42 +40,46 @@ The five leaves of the amplifier and its bias (ota_core, boost_n, boost_p, cmfb,
 drawn, and every row below is judged on their extraction: Magic's capacitance-only extraction
 (`signoff extract`), with the fingers of each device merged back into one device of nf fingers
 by scripts/merge_fingers.py, every capacitor kept. tgate, clkgen, the sampler and the mapped
-gain_ctrl are schematic. The extracted columns come from the CI run of commit bd8ecce at 13:10
-UTC (`.ci/run` in a clean clone with an empty HOME, 8 cores), whose verdicts were SIGNOFF PASS
-for signoff/lugsca.toml, with all 25 rows met and the four planted faults caught, and SIGNOFF
-PASS for signoff/lugsca_ota.toml. The schematic columns are the CI runs of commit 842afb0, the
-last commit before the layouts, with junction areas and estimated wire loads and with sampling
-units of 250 fF where bd8ecce has 300 fF. tt is 1.8 V and 27 C, and the worst corner is named
-beside each figure.
+gain_ctrl are schematic. The extracted columns come from the CI run of commit 78198cc at 17:55
+UTC on 2026-12-25 (`.ci/run` in a clean clone with an empty HOME, 8 cores), whose verdicts were
+SIGNOFF PASS for signoff/lugsca.toml, with all 28 rows met and the five planted faults caught,
+and SIGNOFF PASS for signoff/lugsca_ota.toml. Every row but the chopped mode's three is judged
+with chop tied low. The schematic columns are the CI runs of commit 842afb0, the last commit
+before the layouts, with junction areas and estimated wire loads, sampling units of 250 fF
+where the design now has 300 fF, and no chopped mode. tt is 1.8 V and 27 C, and the worst corner
+is named beside each figure.
 
 | row | limit | schematic, tt | schematic, worst | extracted, tt | extracted, worst | met |
 |---|---|---|---|---|---|---|
-| ota_gain | at least 85 dB | 106.6 | 102.53 (ff_hot) | 108.7 | 103.24 (ff_hot) | yes |
-| x8_pm | at least 60 deg | 89.58 | 87.433 (ff_hot) | 89.42 | 87.024 (ff_hot) | yes |
-| x2_pm | at least 60 deg | 91.53 | 89.011 (ff_hot) | 91.80 | 89.013 (ff_hot) | yes |
-| cm_pm | at least 45 deg | 83 | 82.327 (ss_cold) | 82.80 | 82.364 (ss_cold) | yes |
-| boost_n_pm | at least 45 deg | 72.8 | 71.853 (ss_cold) | 66.22 | 64.676 (ss_cold) | yes |
-| boost_p_pm | at least 45 deg | 66.66 | 65.876 (ff_cold) | 53.38 | 51.537 (ff_hot) | yes |
-| boost_n_cm_pm | at least 45 deg | 60.65 | 57.677 (ff_hot) | 51.05 | 49.372 (ff_hot) | yes |
-| boost_p_cm_pm | at least 45 deg | 65.78 | 64.464 (ff_hot) | 60.80 | 58.549 (ff_hot) | yes |
-| startup | at most 10 us | 0.03652 | 0.052992 (ss_hot, ramp 0) | 0.04637 | 0.063097 (ss_cold, ramp 0) | yes |
+| ota_gain | at least 85 dB | 106.6 | 102.53 (ff_hot) | 108.68 | 103.24 (ff_hot) | yes |
+| x8_pm | at least 60 deg | 89.58 | 87.433 (ff_hot) | 89.416 | 87.025 (ff_hot) | yes |
+| x2_pm | at least 60 deg | 91.53 | 89.011 (ff_hot) | 91.799 | 89.012 (ff_hot) | yes |
+| cm_pm | at least 45 deg | 83 | 82.327 (ss_cold) | 82.761 | 82.218 (ss_cold) | yes |
+| boost_n_pm | at least 45 deg | 72.8 | 71.853 (ss_cold) | 66.221 | 64.676 (ss_cold) | yes |
+| boost_p_pm | at least 45 deg | 66.66 | 65.876 (ff_cold) | 53.379 | 51.537 (ff_hot) | yes |
+| boost_n_cm_pm | at least 45 deg | 60.65 | 57.677 (ff_hot) | 51.063 | 49.378 (ff_hot) | yes |
+| boost_p_cm_pm | at least 45 deg | 65.78 | 64.464 (ff_hot) | 60.803 | 58.556 (ff_hot) | yes |
+| startup | at most 10 us | 0.03652 | 0.052992 (ss_hot, ramp 0) | 0.046371 | 0.063097 (ss_cold, ramp 0) | yes |
 | startup_off | at most 1 % | 6.424e-06 | 7.7672e-05 (ss_hot, ramp 1) | 6.162e-06 | 7.5095e-05 (ss_hot, ramp 100) | yes |
-| settling | at most 200 ns | 70.6 | 94.35 (ss_hot) | 71.28 | 94.76 (ss_hot) | yes |
-| noise, 125 C | at most 120 uV | 102.5 | 106.87 (ff_cold) | 102.3 | 106.64 (ff_cold) | yes |
-| gain_error_x8 | within 0.5%, 3 sigma of 30 samples | -0.1048 / +0.08789 | tt only | -0.0954 / +0.0835 | tt only | yes |
-| gain_error_x2 | within 0.5%, 3 sigma of 30 samples | -0.1149 / +0.1002 | tt only | -0.1046 / +0.0956 | tt only | yes |
-| output_cm | within 30 mV | 4.024 | 10.154 (ss_cold) | -5.650 | -11.937 (ff_hot) | yes |
-| power | at most 5 mW | 1.368 | tt only | 1.376 | tt only | yes |
-| function_typ | at most 0.5 % FS | 0.004462 | tt only | 0.003377 | tt only | yes |
-| function | at most 0.5 % FS | 0.004462 | 0.011002 (ss_hot) | 0.003377 | 0.009823 (ss_hot) | yes |
-| ota_offset (own row) | at most 1.5 mV, sigma of 30 samples | 1.134 | tt only | 1.385 | tt only | yes |
-| model_agreement | at most 0.1% FS | none | none | 0.00113 | 0.00376 (ff_hot) | yes |
-| sfdr (stretch) | at least 72 dB | none | none | 82.22 | 80.36 (ff_hot) | yes, gates nothing |
-| model_gain (own row) | at least 85 dB | none | none | 108.7 | 103.24 (ff_hot) | yes |
-| logic_bench | no failures | none | none | 0 of 648 checks | tt only | yes |
-| logic_reset | no unknown outputs | none | none | 0 of 178 outputs | tt only | yes |
-| logic_slack | no negative slack | none | none | 0.1436 ns (hold, fast) | tt only | yes |
+| settling | at most 200 ns | 70.6 | 94.35 (ss_hot) | 71.082 | 94.788 (ss_hot) | yes |
+| noise, 125 C | at most 120 uV | 102.5 | 106.87 (ff_cold) | 102.47 | 106.91 (ff_cold) | yes |
+| gain_error_x8 | within 0.5%, 3 sigma of 30 samples | -0.1048 / +0.08789 | tt only | -0.07968 / +0.06403 | tt only | yes |
+| gain_error_x2 | within 0.5%, 3 sigma of 30 samples | -0.1149 / +0.1002 | tt only | -0.08708 / +0.07361 | tt only | yes |
+| output_cm | within 30 mV | 4.024 | 10.154 (ss_cold) | -5.6359 | -11.892 (ff_hot) | yes |
+| power | at most 5 mW | 1.368 | tt only | 1.3761 | tt only | yes |
+| function_typ | at most 0.5 % FS | 0.004462 | tt only | 0.0034432 | tt only | yes |
+| function | at most 0.5 % FS | 0.004462 | 0.011002 (ss_hot) | 0.0034432 | 0.0098489 (ss_hot) | yes |
+| ota_offset (own row) | at most 1.5 mV, sigma of 30 samples | 1.134 | tt only | 1.3846 | tt only | yes |
+| model_agreement | at most 0.1% FS | none | none | 0.0011329 | 0.0038581 (ff_hot) | yes |
+| sfdr (stretch) | at least 72 dB | none | none | 79.53 | 78.68 (ss_hot) | yes, gates nothing |
+| model_gain (own row) | at least 85 dB | none | none | 108.68 | 103.24 (ff_hot) | yes |
+| logic_bench | no failures | none | none | 0 of 2212 checks | tt only | yes |
+| logic_reset | no unknown outputs | none | none | 0 of 256 outputs | tt only | yes |
+| logic_slack | no negative slack | none | none | 0.1456 ns (hold, fast) | tt only | yes |
 | logic_route | no violations | none | none | 0 | tt only | yes |
+| chop_function (own row) | at most 0.5 % FS | none | none | 0.0029912 | 0.0083929 (ff_hot) | yes |
+| chop_offset (own row) | within 20 uV | none | none | -0.0020584 | -0.014651 (ss_cold) | yes |
+| chop_overlap (own row) | at most 0 ns | none | none | -0.19472 | -0.14797 (ff_cold) | yes |
 
 The model rows compare the real-number model with the transistors, with the five drawn leaves
 extracted, and sfdr is the model's alone. The logic rows judge RTL and the mapped gain_ctrl in
@@ -85,15 +89,22 @@ corner with the same figures as above, and the project's row summing_coupling gi
 either summing node to its own output (at most 0.3 fF): the extraction holds no capacitor
 between vinn and voutp or between vinp and voutn in ota_core. The sampler's wiring stays
 schematic and is not covered. The gain errors are mean plus or minus 3 sigma of 30 mismatch
-samples at tt. Noise is estimated from .noise of both phases at 125 C and includes kT/C of the
+samples at tt. The crossed twins and the larger gain_ctrl change the order in which the samples
+are drawn, so they are another set than the commit before the chopped mode drew (CI run of
+commit c811cea: x8 -0.095% to +0.084%, x2 -0.105% to +0.096%). Every other locked row's worst
+figure of that run lies within 0.3% of this one's, except function_typ (0.00338% FS against
+0.00344), model_agreement (0.00376% FS against 0.00386) and logic_slack (0.1436 ns against
+0.1456). The chopped mode's
+rows are the project's own (datasheet, Chopped mode). Noise is estimated from .noise of both phases at 125 C and includes kT/C of the
 sampling and amplifying phases, because ngspice has no periodic noise analysis.
 
 The extraction costs the booster loops most of their margin: boost_p_pm falls from 65.9 to
 51.5 degrees and boost_n_cm_pm from 57.7 to 49.4 degrees at their worst corners, as the
 boosters' outputs and the cascode gates carry their wiring. Both stay above 45 degrees. The
 extracted cells raised noise by about 6 uV at every corner (113.0 uV at ff_cold in the CI run of
-commit 644f77b), and the sampling units of 300 fF brought it back to 106.6 uV. The output
-common mode's worst is at ff_hot (-11.9 mV).
+commit 644f77b), and the sampling units of 300 fF brought it back to 106.6 uV (106.9 uV with the
+crossed twins' junctions on the bottom plates). The output common mode's worst is at ff_hot
+(-11.9 mV).
 
 ## Mismatch
 

@@ -111,8 +111,8 @@ adds only documents to it).
 | schematic | 842afb0 | 13:58 | 16.5 min | 6029 s, alone |
 | last landed, no model, logic or flow | 357734f | 14:22 | 4.4 min | 1296 s, alone |
 
-Each is `.ci/run` under `/usr/bin/time` in a clean clone with an empty HOME, on this machine (8
-cores) in this session. Commit 289c229 differs from bd8ecce in the model's code layout and the
+Each is `.ci/run` under `/usr/bin/time` in a clean clone with an empty HOME, on one machine (8
+cores) in one session. Commit 289c229 differs from bd8ecce in the model's code layout and the
 documents, and gave the same figures. Run alone, the design with its drawn cells extracted, the
 model, the logic bench and the flow takes 0.34 of 842afb0's CPU time (0.35 for the pair that
 ran side by side), against the 0.6 that LUGSCA architecture (Verification) allows once the model
@@ -138,3 +138,48 @@ whose decks for them are the same.
 | settle | 40.4 s |
 | stage | 77.5 s |
 | gainerr | 31.7 s a run, 31 runs in CI |
+
+## The chopped mode
+
+The chopped mode adds a bench (chop, five corners), the rerun of its planted fault
+chop_twin_same_tap (chop at five corners), a crossed conversion in the model bench and about
+35 s of Python tests. It also makes every whole-stage run dearer, because the stage has 64 more
+transistors in the sampler's twins, about 80 more in clkgen's decode and its two extra driver
+groups, and four more flops with their gates in gain_ctrl. Each transistor of the kit's
+continuous models carries its own copy of the model, so a whole-stage ngspice run now holds
+546 MB against 398 MB, and under load its time grows faster than the device count. On the
+nominal gainerr run of the same 2-sample draw, on this machine in one session:
+
+| gainerr nominal run, ngspice alone | before (c811cea) | after (f0adf37) |
+|---|---|---|
+| CPU time, one run alone | 18.1 s | 26.1 s |
+| CPU time each, eight runs side by side | 22.3 s | 40.2 s |
+| CPU time each, four runs side by side | | 31.0 s |
+| Newton iterations | 13574 | 14610 |
+| maximum resident set | 398 MB | 546 MB |
+
+The stage bench at tt alone (`signoff sim`) took 48 s before and 68 s after. `signoff run` now
+runs at most four jobs at a time (SIGNOFF_JOBS in the Makefile), which costs wall time and
+saves about a fifth of the CPU time. The chop bench was cut from three x8 pairs to two before
+it landed (its stop time from 6.65 to 5.65 us), since the crossed conversion of the +0.75 V pair
+already swings the output to -0.75 V, and the model bench's last plain conversion serves as the
+straight half of its chopped pair.
+
+| run | commit | started (UTC) | wall time | CPU time (user and system) |
+|---|---|---|---|---|
+| schematic | 842afb0 | 16:03 | 16.9 min | 5895 s, while other simulations ran beside it |
+| chopped mode, eight jobs | f0adf37 | 17:00 | 15.9 min | 4135 s, alone |
+| before the chopped mode | c811cea | 17:39 | 5.9 min | 1836 s, alone |
+| chopped mode, four jobs | 78198cc | 17:55 | 15.9 min | 2980 s, alone |
+
+These ran on one machine on 2026-12-25. With the chopped mode CI takes 0.51 of 842afb0's CPU
+time, above the 0.45 set for it, against 0.31 for commit c811cea. Four jobs at a time took the
+same wall time as eight and 28% less CPU time (0.70 of 842afb0's with eight). Of the 1144 s
+that the chopped mode adds against c811cea, an estimate from the per-run times above puts about
+600 s in the chop bench and its fault's rerun and most of the rest in the dearer whole-stage
+runs (gainerr's 31 runs alone 300 to 400 s). No
+bench was shortened further: gainerr's 30 samples and the five corners of stage, settle, model
+and chop are the rows' own, and a looser reltol lost a range register before (Tried and not
+kept). On a 2-core machine three times slower the run is about 2980 s x 3 / 2, some 75 minutes
+of CI's 120.
+

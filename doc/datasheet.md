@@ -4,7 +4,7 @@ LUGSCA is a fully differential switched-capacitor gain stage on SKY130 for a pow
 chip. It amplifies a divided battery-voltage or shunt-current sense tap by 2 or 8, selected by a
 pin, and drives the 1 pF sampling array of the chip's SAR ADC at a 0.9 V common mode. In x8 a
 0.5 V output step settles to 0.02% within 95 ns at the slowest corner (ss_hot, extracted, CI
-run of commit bd8ecce), at a 2 MHz conversion rate, from 1.7 to 1.9 V and from -40 to 125 C.
+run of commit 78198cc), at a 2 MHz conversion rate, from 1.7 to 1.9 V and from -40 to 125 C.
 
 The amplifier is a folded-cascode OTA whose NMOS and PMOS cascodes are each held by a booster
 amplifier (gain boosting, as in the thesis Design of Operational Amplifier for Pipelined Analog
@@ -72,40 +72,48 @@ capacitors, 1.9 V, -40 and 125 C).
 Each cell gives the least value, the value at tt and the greatest value over the five corners
 (for start-up, over the three supply ramps as well). The schematic column is the CI run of
 commit 842afb0, the last before the layouts, with estimated wire loads. The extracted column is
-the CI run of commit bd8ecce, in which ota_core, boost_n, boost_p, cmfb and bias are
+the CI run of commit 78198cc, in which ota_core, boost_n, boost_p, cmfb and bias are
 simulated from Magic's capacitance-only extraction of their layouts and the sampler, tgate,
-clkgen and gain_ctrl from their schematics. The model column is the real-number model in the
+clkgen and gain_ctrl from their schematics. Every row but the chopped mode's is judged with chop
+tied low. The model column is the real-number model in the
 same run, whose OTA gain is its block run's (the project's row model_gain). The schematic column
 predates the sampling units' change from 250 to 300 fF, which moved noise, settling and the gain
-errors. Gain errors are mean minus and plus 3 sigma of 30 mismatch samples at tt, and noise is
+errors, and the chopped mode. The crossed twins and the larger gain_ctrl also change the order in
+which the mismatch samples are drawn, so the gain errors of commit 78198cc come from another set
+of 30 samples than those of the commit before the chopped mode (x8 -0.095% to +0.084% in the CI
+run of commit c811cea). Gain errors are mean minus and plus 3 sigma of 30 mismatch samples at tt, and noise is
 estimated from .noise of both phases with kT/C included, because ngspice has no periodic noise
 analysis. The table is written by scripts/datasheet_table.py from the two runs' values.csv.
 
 | characteristic | conditions | limit | schematic | extracted | model |
 |---|---|---|---|---|---|
 | OTA DC gain | 0.9 V output common mode | 85 dB min | 102.5 / 106.6 / 109.3 | 103.2 / 108.7 / 110.8 | 103.2 / 108.7 / 110.8 |
-| x8 loop phase margin | amplifying phase | 60 deg min | 87.43 / 89.58 / 93.13 | 87.02 / 89.42 / 93.38 | - |
-| x2 loop phase margin | amplifying phase | 60 deg min | 89.01 / 91.53 / 100.3 | 89.01 / 91.8 / 102.1 | - |
-| OTA common-mode loop phase margin | amplifying phase | 45 deg min | 82.33 / 83 / 83.29 | 82.36 / 82.8 / 83.16 | - |
+| x8 loop phase margin | amplifying phase | 60 deg min | 87.43 / 89.58 / 93.13 | 87.03 / 89.42 / 93.36 | - |
+| x2 loop phase margin | amplifying phase | 60 deg min | 89.01 / 91.53 / 100.3 | 89.01 / 91.8 / 102 | - |
+| OTA common-mode loop phase margin | amplifying phase | 45 deg min | 82.33 / 83 / 83.29 | 82.22 / 82.76 / 83.14 | - |
 | NMOS booster loop phase margin |  | 45 deg min | 71.85 / 72.8 / 74.66 | 64.68 / 66.22 / 68.91 | - |
 | PMOS booster loop phase margin |  | 45 deg min | 65.88 / 66.66 / 68.24 | 51.54 / 53.38 / 56.87 | - |
-| NMOS booster common-mode phase margin |  | 45 deg min | 57.68 / 60.65 / 66.35 | 49.37 / 51.05 / 55.06 | - |
-| PMOS booster common-mode phase margin |  | 45 deg min | 64.46 / 65.78 / 66.52 | 58.55 / 60.8 / 62.56 | - |
+| NMOS booster common-mode phase margin |  | 45 deg min | 57.68 / 60.65 / 66.35 | 49.38 / 51.06 / 55.06 | - |
+| PMOS booster common-mode phase margin |  | 45 deg min | 64.46 / 65.78 / 66.52 | 58.56 / 60.8 / 62.56 | - |
 | bias start-up time | ramps of 0, 1 and 100 us | 10 us max | 0 / 0.03652 / 0.05299 | 0 / 0.04637 / 0.0631 | - |
 | start-up branch current | of the reference current | 1 % max | 5.312e-06 / 6.424e-06 / 7.767e-05 | 4.997e-06 / 6.162e-06 / 7.51e-05 | - |
-| x8 settling, 0.5 V step to 0.02% | 1 pF load a side | 200 ns max | 52.46 / 70.6 / 94.35 | 51.75 / 71.28 / 94.76 | - |
-| input-referred noise, x8 | 125 C, both phases | 120 uV max | 99.84 / 102.5 / 106.9 | 99.47 / 102.3 / 106.6 | - |
-| x8 gain error | tt, mean and 3 sigma of 30 | +-0.5 % max | -0.1048 to +0.08789 | -0.09536 to +0.08351 | - |
-| x2 gain error | tt, mean and 3 sigma of 30 | +-0.5 % max | -0.1149 to +0.1002 | -0.1046 to +0.09558 | - |
-| output common mode less 0.9 V | end of each phase 2 | +-30 mV max | -9.392 / 4.024 / 10.15 | -11.94 / -5.65 / -1.46 | - |
+| x8 settling, 0.5 V step to 0.02% | 1 pF load a side | 200 ns max | 52.46 / 70.6 / 94.35 | 51.78 / 71.08 / 94.79 | - |
+| input-referred noise, x8 | 125 C, both phases | 120 uV max | 99.84 / 102.5 / 106.9 | 99.53 / 102.5 / 106.9 | - |
+| x8 gain error | tt, mean and 3 sigma of 30 | +-0.5 % max | -0.1048 to +0.08789 | -0.07968 to +0.06403 | - |
+| x2 gain error | tt, mean and 3 sigma of 30 | +-0.5 % max | -0.1149 to +0.1002 | -0.08708 to +0.07361 | - |
+| output common mode less 0.9 V | end of each phase 2 | +-30 mV max | -9.392 / 4.024 / 10.15 | -11.89 / -5.636 / -1.467 | - |
 | supply power | 2 MHz, tt | 5 mW max | 1.368 | 1.376 | - |
-| worst settled output error | x8 and x2, from power-up | 0.5 % FS max | 0.003833 / 0.004462 / 0.011 | 0.002934 / 0.003377 / 0.009823 | - |
+| worst settled output error | x8 and x2, from power-up | 0.5 % FS max | 0.003833 / 0.004462 / 0.011 | 0.002975 / 0.003443 / 0.009849 | - |
 | OTA input offset, sigma | tt, 30 samples | 1.5 mV max | 1.134 | 1.385 | - |
-| model against transistors, x8 | settled outputs | 0.1 % FS max | - | - | 0.001126 / 0.001126 / 0.003763 |
-| SFDR at 1.6 Vpp differential | model, coherent sine | 72 dB min (stretch) | - | - | 80.36 / 82.22 / 83.49 |
+| model against transistors, x8 | settled outputs, one chopped pair | 0.1 % FS max | - | - | 0.001133 / 0.001133 / 0.003858 |
+| SFDR at 1.6 Vpp differential | model, coherent sine | 72 dB min (stretch) | - | - | 78.68 / 79.53 / 80.01 |
+| chopped mode, output times its sign | x8 and x2 pairs, range change | 0.5 % FS max | - | 0.002699 / 0.002991 / 0.008393 | - |
+| chopped mode, residual offset of a pair | x8, 0 V, input-referred | +-20 uV max | - | -0.01465 / -0.002058 / 0.003889 | - |
+| straight and crossed switches on together | reset included | 0 ns max | - | -0.2649 / -0.1947 / -0.148 | - |
 
-The output offset is not cancelled: over the 30 mismatch samples of the extracted CI run the x8
-output offset is 15.5 mV rms (-36.3 to +17.2 mV) at tt. The gain errors above exclude it.
+With chop low the output offset is not cancelled: over the 30 mismatch samples of the extracted
+CI run of commit bd8ecce the x8 output offset is 15.5 mV rms (-36.3 to +17.2 mV) at tt. The gain
+errors above exclude it. The chopped mode cancels it (Chopped mode).
 
 ## Timing
 
@@ -123,15 +131,16 @@ While rst_n is low, clkgen holds p1 on and p2 off and the CMFB is preset, so the
 vcm and no conversion is reported. gain_ctrl clocks its two synchroniser flops and the range
 register on the rising edge of phi1, and range tells the SAR which range each conversion used.
 The chop synchroniser also runs on phi1, and the swap and sign registers on the rising edge of
-phi2.
-After routing by the stock OpenROAD flow (flow/run.sh), gain_ctrl meets timing at the kit's
-slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with 5% derates, in the CI run
-of commit bd8ecce:
+phi2. After routing by the stock OpenROAD flow (flow/run.sh), gain_ctrl meets timing at the
+kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with 5% derates, with phi1
+and phi2 as two clocks, in the CI run of commit 78198cc:
 
 | figure | slow | fast |
 |---|---|---|
-| setup slack | 97.92 ns | 99.14 ns |
-| hold slack | 0.594 ns | 0.144 ns |
+| setup slack, phi1 | 97.87 ns | 99.14 ns |
+| setup slack, phi2 | 98.00 ns | 99.19 ns |
+| hold slack, phi1 | 0.599 ns | 0.146 ns |
+| hold slack, phi2 | 0.717 ns | 0.190 ns |
 | routing, antenna and DRC violations | 0 | 0 |
 
 x8, preset and ready are constrained to settle within 100 ns of the rising edge of phi1 (an
@@ -183,7 +192,48 @@ both ends of the range. The chopped mode's full scale is 0.75 V a side of differ
 (x8: plus and minus 93.75 mV at the input, x2: plus and minus 375 mV), and the back end must
 discard a pair that holds an end code of the SAR.
 
-@@CHOPTABLE
+The chop bench converts, with chop high from before reset is released, a straight and a crossed
+x8 conversion at 0 V and at +0.75 V of output, a straight x8 conversion at +0.4 V on the
+phi2 edge at which a change to x2 is pending, a straight and a crossed x2 conversion at +0.75 V
+and a straight x2 conversion at -0.4 V, then asserts reset 100 ns into phase 1 of the next,
+crossed conversion. Figures of the CI run of commit 78198cc, with the drawn leaves extracted and
+the sampler, clkgen and gain_ctrl schematic:
+
+| corner | output times its sign, worst | residual offset, x8 pair at 0 V | twins' overlap (negative is a gap) |
+|---|---|---|---|
+| tt | 0.0030 % FS | -0.002 uV | -0.195 ns |
+| ss_cold | 0.0033 % FS | -0.015 uV | -0.242 ns |
+| ss_hot | 0.0080 % FS | -0.012 uV | -0.265 ns |
+| ff_cold | 0.0027 % FS | 0.004 uV | -0.148 ns |
+| ff_hot | 0.0084 % FS | 0.004 uV | -0.171 ns |
+| limit | 0.5 % FS max | +-20 uV max | 0 ns max |
+
+Residual offset. With bottom-plate sampling the charge on each summing node is fixed when p1
+opens, and the twins act before that instant (tracking, settled) or on plates that the phase 2
+short redefines, so mismatch between the twins leaves no residual to first order. What does not
+cancel is the coupling of the decode lines p1d_s and p1d_c into the floating summing nodes,
+since they fall 2.5 ns after p1 opens: 0.05 fF of difference between a straight and a crossed
+line gives about 19 uV input-referred. The schematic holds no such coupling, so the figures
+above show the bench's numerical floor, and the row is judged again on the drawn wiring, in
+which the decode lines are kept off the summing nodes. An incomplete reset of Cf leaves a
+fraction of the previous output, whose sign alternates, so it shows as a gain error of the
+averaged result and not as offset.
+
+clkgen's decode alone (benches/clkgen_decode.sp, `signoff sim diag/lugsca_extra.toml
+clkgen_decode`, schematic, clkgen of commit f0adf37) drives its outputs into the sampler's
+estimated gate loads, toggles swap on every phi2 edge, and clears swap in phase 1 of a crossed
+and of a straight conversion:
+
+| corner | overlap, group A | overlap, group B | p1 falling to p1d_s and p1d_c falling | last input enable falling to p2 rising |
+|---|---|---|---|---|
+| tt | -0.203 ns | -0.263 ns | 2.54 to 2.57 ns | 7.18 ns |
+| ss_cold | -0.258 ns | -0.335 ns | 3.20 to 3.25 ns | 6.36 ns |
+| ss_hot | -0.276 ns | -0.349 ns | 3.76 to 3.78 ns | 5.97 ns |
+| ff_cold | -0.154 ns | -0.201 ns | 1.88 to 1.90 ns | 7.85 ns |
+| ff_hot | -0.171 ns | -0.221 ns | 2.17 to 2.19 ns | 7.69 ns |
+
+The decode adds 0.1 to 0.15 ns to the input phase's fall against the plain mode's single
+enable, and the input switches still open at least 5.9 ns before the bottom plates are shorted.
 
 Averaged noise. Chopping does not lower the noise of one conversion, and the mean of N
 de-chopped conversions lowers the white noise by the root of N. The OTA's flicker noise, which
@@ -230,8 +280,9 @@ bench's amplifying phase (152.2 nV per root hertz at 1 kHz, input-referred, tt).
 
 The curves are drawn by `make datasheet-plots` (scripts/plot_datasheet.py) from the settle
 bench at tt and ss_hot, the model_params bench at the five corners, the model bench at tt and
-the noise bench at tt and 125 C, each a `signoff sim` run of commit bd8ecce with the five drawn
-leaves extracted. The layout is ota_core's GDS as layout/ota_core.tcl draws it.
+the noise bench at tt and 125 C, each a `signoff sim` run of commit 78198cc's design with the
+five drawn leaves extracted, and the model bench's last conversion is the crossed half of its
+chopped pair. The layout is ota_core's GDS as layout/ota_core.tcl draws it.
 
 ![ota_core layout](plots/ota_core_layout.png)
 
@@ -272,24 +323,29 @@ to the OTA's static input over a DC sweep of its differential output (to 1.0 V),
 the incremental gain of the same sweep (to 1.7 V) falls to 40 dB, tau1 and tau2
 from the x8 loop's crossover and phase margin (a margin above 89.5 degrees is taken as 89.5),
 SR from the steepest output slope of one full-scale conversion (0.8 V), and the noise of both phases from
-the noise bench's deck at the corner's temperature. It then runs six x8 conversions (0, +0.8,
--0.8, +0.4, -0.25, +0.6 V) on the transistors, with the five drawn leaves extracted, and on the
-model, and compares the settled outputs.
+the noise bench's deck at the corner's temperature, with the flicker density at 1 kHz from a
+fit of K/f and a white floor to the amplifying phase's density from 2 to 31.6 kHz. It then runs
+six x8 conversions (0, +0.8, -0.8, +0.4, -0.25, +0.6 V) and, with chop raised so that the last
+of them is the straight half of a pair, a crossed conversion at +0.6 V, on the transistors with
+the five drawn leaves extracted and on the model, and compares the settled outputs and the
+signs.
 
-| corner | A0 | gain at 0.8 V | a2 (1/V2) | a4 (1/V4) | swing | tau1 | tau2 | SR | noise, phase 1 | noise, phase 2 | agreement | SFDR |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 108.7 dB | 103.0 dB | -0.0245 | 0.451 | 1.55 V | 7.86 ns | 0.082 ns | 87.7 V/us | 52.5 uV | 68.7 uV | 0.0011 % FS | 82.2 dB |
-| ss_cold | 107.7 dB | 102.7 dB | -0.025 | 0.382 | 1.47 V | 9.22 ns | 0.082 ns | 69.3 V/us | 48.5 uV | 57.6 uV | 0.0012 % FS | 83.5 dB |
-| ss_hot | 105.1 dB | 84.9 dB | -0.728 | 4.93 | 1.37 V | 9.85 ns | 0.087 ns | 74.1 V/us | 62.5 uV | 77.4 uV | 0.0030 % FS | 81.0 dB |
-| ff_cold | 110.8 dB | 108.8 dB | 0.0237 | 0.101 | 1.70 V | 6.10 ns | 0.185 ns | 104.4 V/us | 43.7 uV | 63.1 uV | 0.0015 % FS | 83.2 dB |
-| ff_hot | 103.2 dB | 88.4 dB | -0.251 | 2.33 | 1.42 V | 5.58 ns | 0.325 ns | 119.2 V/us | 61.5 uV | 87.1 uV | 0.0038 % FS | 80.4 dB |
+| corner | A0 | gain at 0.8 V | a2 (1/V2) | a4 (1/V4) | swing | tau1 | tau2 | SR | noise, phase 1 | noise, phase 2 | flicker at 1 kHz | agreement | SFDR |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 108.7 dB | 103.0 dB | -0.0245 | 0.451 | 1.55 V | 7.86 ns | 0.082 ns | 87.4 V/us | 52.7 uV | 68.7 uV | 152.2 nV/rtHz | 0.0011 % FS | 79.5 dB |
+| ss_cold | 107.7 dB | 102.7 dB | -0.025 | 0.382 | 1.47 V | 9.22 ns | 0.082 ns | 69.2 V/us | 48.5 uV | 57.6 uV | 151.8 nV/rtHz | 0.0012 % FS | 79.4 dB |
+| ss_hot | 105.1 dB | 84.9 dB | -0.728 | 4.93 | 1.37 V | 9.85 ns | 0.087 ns | 74.1 V/us | 62.5 uV | 77.4 uV | 167.1 nV/rtHz | 0.0030 % FS | 78.7 dB |
+| ff_cold | 110.8 dB | 108.8 dB | 0.0237 | 0.101 | 1.70 V | 6.11 ns | 0.184 ns | 104.4 V/us | 44.1 uV | 63.1 uV | 145.0 nV/rtHz | 0.0015 % FS | 80.0 dB |
+| ff_hot | 103.2 dB | 88.4 dB | -0.251 | 2.33 | 1.42 V | 5.58 ns | 0.325 ns | 118.9 V/us | 62.0 uV | 87.1 uV | 167.6 nV/rtHz | 0.0039 % FS | 78.8 dB |
 
-The parameters come from `signoff sim signoff/lugsca.toml model` at the five corners on commit
-bd8ecce, with the drawn leaves extracted. The gain at 0.8 V is the lower of the incremental gains
+The parameters come from the model bench in the CI run of commit 78198cc, with the drawn leaves
+extracted. The gain at 0.8 V is the lower of the incremental gains
 at plus and minus 0.8 V, and the swing at ff_cold is the sweep's own reach, since the gain stays
 above 40 dB out to 1.7 V there. Noise here is at each corner's own temperature; the noise row is
 held at 125 C. The model's
-SFDR is set by its own noise floor (4096 conversions of a coherent sine of 127 cycles, noise on):
+SFDR is set by its own noise floor (4096 conversions of a coherent sine of 127 cycles, noise on,
+chop low), which the flicker process lowered by 1.6 to 4.1 dB against the white draw alone
+(80.4 to 83.5 dB in the CI run of commit c811cea):
 the gain's fall with swing puts the third harmonic about 89 dB below the signal at ss_hot and
 further below at the other corners, estimated from a2 and a4. The model leaves out: every
 mismatch but the OTA's offset, charge injection and clock feedthrough, the CMFB's dynamics
@@ -300,9 +356,12 @@ corner's parameters, and the shape of the output's approach to its swing.
 ## Application notes
 
 - The output offset of the OTA (1.38 mV rms input-referred at tt, extracted, CI run of commit
-  bd8ecce) reaches the output
-  multiplied by about ten and is not cancelled in this IP. It must be removed above it, for
-  example by the SAR's offset calibration.
+  78198cc) reaches the output multiplied by about ten. With chop low it is not cancelled in this
+  IP and must be removed above it, for example by the SAR's offset calibration. With chop high
+  the back end cancels it by averaging a straight and a crossed conversion of one range, within
+  the chopped mode's full scale of 0.75 V a side.
+- In the chopped mode, multiply each result by the sign it was reported with before averaging,
+  and discard a pair that straddles a range change or holds an end code of the SAR.
 - A range change applies from the third phi1 edge after the gain pin moves. Judge each
   conversion by the range output, not by the pin.
 - The output is valid only at the end of phase 2; in phase 1 both outputs are shorted to vcm.
