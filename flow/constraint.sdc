@@ -37,12 +37,12 @@ set_output_delay -max 400 -clock phi2 [get_ports {swap sign}]
 set_output_delay -min 0 -clock phi2 [get_ports {swap sign}]
 
 # loads
-# clkgen's x8 input drives six gates of 9.24 um total width at L = 0.15 um (1.39 um2, about
-# 11.5 fF at 8.3 fF/um2) and the SAR's range input about 5 fF more, preset drives four gates
+# clkgen's x8 input drives eight gates of 15.96 um total width at L = 0.15 um (2.39 um2, about
+# 19.9 fF at 8.3 fF/um2) and the SAR's range input about 5 fF more, preset drives four gates
 # of 6.72 um (1.01 um2, about 8.4 fF), ready and sign each drive about 5 fF of the SAR's logic,
 # swap drives the minimum inverters at the head of clkgen's decode (under 3 fF of gate), and
 # each port gets 10 fF for the wire outside the block
-set_load 0.027 [get_ports x8]
+set_load 0.035 [get_ports x8]
 set_load 0.019 [get_ports preset]
 set_load 0.015 [get_ports {ready sign}]
 set_load 0.013 [get_ports swap]

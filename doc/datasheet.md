@@ -133,11 +133,12 @@ register on the rising edge of phi1, and range tells the SAR which range each co
 The chop synchroniser also runs on phi1, and the swap and sign registers on the rising edge of
 phi2. After routing by the stock OpenROAD flow (flow/run.sh), gain_ctrl meets timing at the
 kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with 5% derates, with phi1
-and phi2 as two clocks, in the CI run of commit 78198cc:
+and phi2 as two clocks (`bash flow/run.sh` on the working tree of commit 04693a7, whose x8 load
+counts the decode's two added gates):
 
 | figure | slow | fast |
 |---|---|---|
-| setup slack, phi1 | 97.87 ns | 99.14 ns |
+| setup slack, phi1 | 97.79 ns | 99.10 ns |
 | setup slack, phi2 | 98.00 ns | 99.19 ns |
 | hold slack, phi1 | 0.599 ns | 0.146 ns |
 | hold slack, phi2 | 0.717 ns | 0.190 ns |
@@ -145,7 +146,7 @@ and phi2 as two clocks, in the CI run of commit 78198cc:
 
 x8, preset and ready are constrained to settle within 100 ns of the rising edge of phi1 (an
 output delay of 400 ns), which leaves 130 ns before phi1 falls, so setup shows 98 ns of slack
-rather than the period's 499 ns. The loads are clkgen's gate capacitance on x8 (27 fF with
+rather than the period's 499 ns. The loads are clkgen's gate capacitance on x8 (35 fF with
 wiring) and preset (19 fF), and 15 fF on ready. swap and sign are constrained the same way
 against phi2, with 13 fF on swap (clkgen's two inverters and wiring) and 15 fF on sign. The
 paths from the phi1 registers into the phi2 registers are timed. The gain, chop and rst_n pins

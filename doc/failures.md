@@ -281,3 +281,10 @@ density at 1 kHz as it stood, which holds the white floor and an 11% dip that th
 Gohm DC paths make at that frequency (confirmed with 100 Gohm paths). The noise bench now fits
 K/f plus a white floor from 2 kHz to 31.6 kHz, which gives 152.2 nV at tt, and the model's
 typical value is that fit.
+
+## The flow's load on x8 missed the decode's gates
+
+With the straight and crossed decode, clkgen's x8 input drives two more gates (the NAND4 gates
+of p1dx_s and p1dx_c), 15.96 um of gate width in all against 9.24 um, but the flow's constraint
+kept the 27 fF set for the plain clkgen. It is now 35 fF. The phi1 setup slack at the slow
+library fell from 97.87 to 97.79 ns and the hold slacks did not move (`bash flow/run.sh`).
