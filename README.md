@@ -94,9 +94,9 @@ are drawn, so they are another set than the commit before the chopped mode drew 
 commit c811cea: x8 -0.095% to +0.084%, x2 -0.105% to +0.096%). Every other locked row's worst
 figure of that run lies within 0.3% of this one's, except function_typ (0.00338% FS against
 0.00344), model_agreement (0.00376% FS against 0.00386) and logic_slack (0.1436 ns against
-0.1456). The chopped mode's
-rows are the project's own (datasheet, Chopped mode). Noise is estimated from .noise of both phases at 125 C and includes kT/C of the
-sampling and amplifying phases, because ngspice has no periodic noise analysis.
+0.1456). The chopped mode's rows are the project's own (datasheet, Chopped mode). Noise is
+estimated from .noise of both phases at 125 C and includes kT/C of the sampling and amplifying
+phases, because ngspice has no periodic noise analysis.
 
 The extraction costs the booster loops most of their margin: boost_p_pm falls from 65.9 to
 51.5 degrees and boost_n_cm_pm from 57.7 to 49.4 degrees at their worst corners, as the
@@ -110,6 +110,7 @@ crossed twins' junctions on the bottom plates). The output common mode's worst i
 
 | run | view | figure |
 |---|---|---|
+| gainerr, 30 samples at tt (CI of 78198cc, chopped mode in) | extracted | x8 -0.080% to +0.064%, x2 -0.087% to +0.074% |
 | gainerr, 30 samples at tt (CI of bd8ecce) | extracted | x8 -0.095% to +0.084%, x2 -0.105% to +0.096% |
 | gainerr, 30 samples at ss_cold (`make gainerr-corners`) | extracted | x8 -0.097% to +0.094%, x2 -0.106% to +0.106% |
 | gainerr, 30 samples at ff_hot (`make gainerr-corners`) | extracted | x8 -0.101% to +0.068%, x2 -0.111% to +0.082% |
@@ -130,8 +131,9 @@ offset-split`) runs on the schematic alone.
 
 The stage is not autozeroed and its offset is not trimmed. In the gainerr samples of the CI run
 of commit bd8ecce, the x8 output offset is 15.5 mV rms over 30 samples at tt (-36.3 to +17.2
-mV); the gain errors exclude it, as the plus and minus conversions cancel it. It must be
-removed above this IP, for example by the SAR's offset calibration.
+mV); the gain errors exclude it, as the plus and minus conversions cancel it. With chop low it
+must be removed above this IP, for example by the SAR's offset calibration, and with chop high
+the back end cancels it by averaging straight and crossed pairs (datasheet, Chopped mode).
 
 `make stage-mismatch` runs the stage bench with five mismatch seeds at ss_cold, outside CI
 (extracted, working tree of commit bd8ecce):

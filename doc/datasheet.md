@@ -133,8 +133,7 @@ register on the rising edge of phi1, and range tells the SAR which range each co
 The chop synchroniser also runs on phi1, and the swap and sign registers on the rising edge of
 phi2. After routing by the stock OpenROAD flow (flow/run.sh), gain_ctrl meets timing at the
 kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with 5% derates, with phi1
-and phi2 as two clocks (`bash flow/run.sh` on the working tree of commit 04693a7, whose x8 load
-counts the decode's two added gates):
+and phi2 as two clocks, in the CI run of commit 4153f28:
 
 | figure | slow | fast |
 |---|---|---|

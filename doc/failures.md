@@ -287,4 +287,5 @@ typical value is that fit.
 With the straight and crossed decode, clkgen's x8 input drives two more gates (the NAND4 gates
 of p1dx_s and p1dx_c), 15.96 um of gate width in all against 9.24 um, but the flow's constraint
 kept the 27 fF set for the plain clkgen. It is now 35 fF. The phi1 setup slack at the slow
-library fell from 97.87 to 97.79 ns and the hold slacks did not move (`bash flow/run.sh`).
+library fell from 97.87 to 97.79 ns and the hold slacks did not move (CI runs of commits
+78198cc and 4153f28).
