@@ -98,8 +98,9 @@ echo "vin_uv = $&vin_uv"
 * flicker density at 1 kHz
 * K/f + W is fitted to phase 2's power density from 2 kHz to 31.6 kHz, where the ota's flicker
 * stands well above the floor, with each point weighted by the inverse of its own power so that
-* the whole band counts. The fit starts at 2 kHz because the bench's 1 Gohm feedback paths lower
-* the noise gain below that, by about 11% at 1 kHz.
+* the whole band counts. The fit starts at 2 kHz because the bench's 1 Gohm dc path across the
+* 300 fF feedback unit puts a pole at 530 Hz, which lowers the noise gain by about 12% at 1 kHz
+* and 3% at 2 kHz.
 setplot noise3
 let fit_band = (frequency ge 1.99e3) and (frequency le 31.7e3)
 let fit_x = 1e3/frequency

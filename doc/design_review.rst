@@ -193,7 +193,8 @@ case, its severity, the fix taken and the bench, row or run that covers it.
        the chop bench, whose x8 pairs sit before a range change and whose x2 pair after it,
        at every corner (chop_function).
        In the CI run of commit 78198cc the logic bench passed its 2212 checks and
-       chop_function was at most 0.0084% FS (ff_hot).
+       chop_function was at most 0.0084% FS (ff_hot), with the drawn leaves extracted and the
+       sampler, clkgen and gain_ctrl schematic.
    * - 21
      - Chopped, the output offset takes its share at both ends of full scale: with -36.3 mV
        of offset a crossed conversion at 0.78 V of output clips at the SAR's end code and the
@@ -219,9 +220,10 @@ case, its severity, the fix taken and the bench, row or run that covers it.
      - minor
      - chop_offset is a nominal row at every corner from the chop bench, judging the
        schematic's decode lines now and the drawn wiring later.
-     - chop_offset at every corner. In the CI run of commit 78198cc
-       the residual lies within 0.015 uV at every corner, the bench's numerical floor, as the
-       schematic holds no coupling from the decode lines to the summing nodes.
+     - chop_offset at every corner. In the CI run of commit 78198cc (drawn leaves extracted,
+       sampler and clkgen schematic) the residual lies within 0.015 uV at every corner, the
+       bench's numerical floor, as the schematic holds no coupling from the decode lines to the
+       summing nodes. The 19 uV for 0.05 fF is a hand estimate.
    * - 24
      - Reset clears swap asynchronously and can do so in phase 1 while p1d is high, so the
        straight and crossed twins could conduct together and short the taps.
@@ -230,7 +232,8 @@ case, its severity, the fix taken and the bench, row or run that covers it.
        final complement, so it rises only after the other has fallen.
      - chop_overlap at every corner, from the chop bench, which ends with reset asserted in
        phase 1 of a crossed conversion. The gap between the twins is at least 0.148 ns
-       (ff_cold) in the CI run of commit 78198cc, and clkgen's decode bench (outside CI) shows
+       (ff_cold) in the CI run of commit 78198cc (clkgen schematic), and clkgen's decode bench
+       (outside CI, schematic) shows
        at least 0.154 ns at every corner with reset clearing swap in phase 1.
    * - minor
      - The layout fault's build must rerun the patched script; ``make check`` must compare

@@ -213,7 +213,7 @@ opens, and the twins act before that instant (tracking, settled) or on plates th
 short redefines, so mismatch between the twins leaves no residual to first order. What does not
 cancel is the coupling of the decode lines p1d_s and p1d_c into the floating summing nodes,
 since they fall 2.5 ns after p1 opens: 0.05 fF of difference between a straight and a crossed
-line gives about 19 uV input-referred. The schematic holds no such coupling, so the figures
+line gives about 19 uV input-referred (0.05 fF x 1.8 V / 300 fF / 2 / 8, by hand). The schematic holds no such coupling, so the figures
 above show the bench's numerical floor, and the row is judged again on the drawn wiring, in
 which the decode lines are kept off the summing nodes. An incomplete reset of Cf leaves a
 fraction of the previous output, whose sign alternates, so it shows as a gain error of the
@@ -261,8 +261,10 @@ The rms of the mean of 1024 rests on four blocks of the record, so it is known t
 of its value. The plain mode's residual is the whole offset (41.6 mV at the output), and its
 mean of 1024 stays at about three times the white noise's share because of the flicker noise.
 The chopped residual of 1.05 uV is the record's own noise (the mean of 4096 conversions has
-about 1.4 uV rms). These are figures of the model, whose flicker density comes from the noise
-bench's amplifying phase (152.2 nV per root hertz at 1 kHz, input-referred, tt).
+about 1.4 uV rms). These are figures of the model of commit f0adf37, unchanged since, run by
+`make chop-record` at 17:40 UTC on 2026-12-25, whose typical flicker density is the noise
+bench's fit for the amplifying phase (152.2 nV per root hertz at 1 kHz, input-referred, tt, in
+the model bench of the CI run of commit 78198cc with the drawn leaves extracted).
 
 ## Typical characteristics
 
@@ -344,8 +346,9 @@ at plus and minus 0.8 V, and the swing at ff_cold is the sweep's own reach, sinc
 above 40 dB out to 1.7 V there. Noise here is at each corner's own temperature; the noise row is
 held at 125 C. The model's
 SFDR is set by its own noise floor (4096 conversions of a coherent sine of 127 cycles, noise on,
-chop low), which the flicker process lowered by 1.6 to 4.1 dB against the white draw alone
-(80.4 to 83.5 dB in the CI run of commit c811cea):
+chop low). It is 1.6 to 4.1 dB lower than in the CI run of commit c811cea (80.4 to 83.5 dB),
+whose model drew white noise alone; the block figures moved by under 0.5% between the two, so
+the flicker process is taken to be the cause (no model run without it was made):
 the gain's fall with swing puts the third harmonic about 89 dB below the signal at ss_hot and
 further below at the other corners, estimated from a2 and a4. The model leaves out: every
 mismatch but the OTA's offset, charge injection and clock feedthrough, the CMFB's dynamics

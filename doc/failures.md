@@ -277,10 +277,14 @@ as the testbenches' own paths do.
 ## The model's flicker density read low at 1 kHz
 
 The first typical value of flicker_nv_1k (130.4 nV per root hertz) was the noise bench's
-density at 1 kHz as it stood, which holds the white floor and an 11% dip that the bench's 1
-Gohm DC paths make at that frequency (confirmed with 100 Gohm paths). The noise bench now fits
-K/f plus a white floor from 2 kHz to 31.6 kHz, which gives 152.2 nV at tt, and the model's
-typical value is that fit.
+density at 1 kHz as it stood. That holds the white floor, and it lies below the 1/f trend,
+because the bench's 1 Gohm dc path across the 300 fF feedback unit puts a pole at 530 Hz and
+lowers the noise gain by about 12% at 1 kHz (by hand). In the noise bench at tt and 125 C of the
+CI run of commit 4153f28 (extracted), the density at 1 kHz is 143 nV against 168 nV of the fitted
+trend, and at 3.2 kHz 95.8 against 96.5 nV. The noise bench now fits K/f plus a white floor from
+2 kHz to 31.6 kHz, which gives 152.2 nV at tt and 27 C (model bench, CI run of commit 78198cc,
+extracted), and the model's typical value is that fit. A run with 100 Gohm paths does not serve
+as a check, because the bench's operating point does not hold with them.
 
 ## The flow's load on x8 missed the decode's gates
 
