@@ -293,3 +293,12 @@ of p1dx_s and p1dx_c), 15.96 um of gate width in all against 9.24 um, but the fl
 kept the 27 fF set for the plain clkgen. It is now 35 fF. The phi1 setup slack at the slow
 library fell from 97.87 to 97.79 ns and the hold slacks did not move (CI runs of commits
 78198cc and 4153f28).
+
+## Most switch lines had no wire load
+
+The top level carried an estimated 30 fF only on p1 and p2, although every line from clkgen to
+the sampler (p1_b, p2_b, p2x, hold, the four input enables and their complements) runs the
+length of the sampling array. Each of them now carries 30 fF until the sampler and clkgen are
+drawn. At ss_hot settling moved from 94.79 to 95.07 ns and the twins' gap from 0.265 to 0.310
+ns (`signoff sim` of settle and chop at tt and ss_hot, drawn leaves extracted, before the CI
+run that the documents now cite).
