@@ -192,8 +192,8 @@ case, its severity, the fix taken and the bench, row or run that covers it.
      - The logic bench's first sign of every range run, in both directions (logic_bench), and
        the chop bench, whose x8 pairs sit before a range change and whose x2 pair after it,
        at every corner (chop_function).
-       In the CI run of commit 78198cc the logic bench passed its 2212 checks and
-       chop_function was at most 0.0084% FS (ff_hot), with the drawn leaves extracted and the
+       In the CI run of commit 3e52ecf the logic bench passed its 2212 checks and
+       chop_function was at most 0.0083% FS (ff_hot), with the drawn leaves extracted and the
        sampler, clkgen and gain_ctrl schematic.
    * - 21
      - Chopped, the output offset takes its share at both ends of full scale: with -36.3 mV
@@ -220,7 +220,7 @@ case, its severity, the fix taken and the bench, row or run that covers it.
      - minor
      - chop_offset is a nominal row at every corner from the chop bench, judging the
        schematic's decode lines now and the drawn wiring later.
-     - chop_offset at every corner. In the CI run of commit 78198cc (drawn leaves extracted,
+     - chop_offset at every corner. In the CI run of commit 3e52ecf (drawn leaves extracted,
        sampler and clkgen schematic) the residual lies within 0.015 uV at every corner, the
        bench's numerical floor, as the schematic holds no coupling from the decode lines to the
        summing nodes. The 19 uV for 0.05 fF is a hand estimate.
@@ -231,8 +231,8 @@ case, its severity, the fix taken and the bench, row or run that covers it.
      - clkgen's decode is break before make: each twin's enable is gated by the other twin's
        final complement, so it rises only after the other has fallen.
      - chop_overlap at every corner, from the chop bench, which ends with reset asserted in
-       phase 1 of a crossed conversion. The gap between the twins is at least 0.148 ns
-       (ff_cold) in the CI run of commit 78198cc (clkgen schematic), and clkgen's decode bench
+       phase 1 of a crossed conversion. The gap between the twins is at least 0.177 ns
+       (ff_cold) in the CI run of commit 3e52ecf (clkgen schematic), and clkgen's decode bench
        (outside CI, schematic) shows
        at least 0.154 ns at every corner with reset clearing swap in phase 1.
    * - minor

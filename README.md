@@ -40,7 +40,7 @@ The five leaves of the amplifier and its bias (ota_core, boost_n, boost_p, cmfb,
 drawn, and every row below is judged on their extraction: Magic's capacitance-only extraction
 (`signoff extract`), with the fingers of each device merged back into one device of nf fingers
 by scripts/merge_fingers.py, every capacitor kept. tgate, clkgen, the sampler and the mapped
-gain_ctrl are schematic. The extracted columns come from the CI run of commit 78198cc at 17:55
+gain_ctrl are schematic. The extracted columns come from the CI run of commit 3e52ecf at 19:28
 UTC on 2026-12-25 (`.ci/run` in a clean clone with an empty HOME, 8 cores), whose verdicts were
 SIGNOFF PASS for signoff/lugsca.toml, with all 28 rows met and the five planted faults caught,
 and SIGNOFF PASS for signoff/lugsca_ota.toml. Every row but the chopped mode's three is judged
@@ -60,26 +60,26 @@ is named beside each figure.
 | boost_n_cm_pm | at least 45 deg | 60.65 | 57.677 (ff_hot) | 51.063 | 49.378 (ff_hot) | yes |
 | boost_p_cm_pm | at least 45 deg | 65.78 | 64.464 (ff_hot) | 60.803 | 58.556 (ff_hot) | yes |
 | startup | at most 10 us | 0.03652 | 0.052992 (ss_hot, ramp 0) | 0.046371 | 0.063097 (ss_cold, ramp 0) | yes |
-| startup_off | at most 1 % | 6.424e-06 | 7.7672e-05 (ss_hot, ramp 1) | 6.162e-06 | 7.5095e-05 (ss_hot, ramp 100) | yes |
-| settling | at most 200 ns | 70.6 | 94.35 (ss_hot) | 71.082 | 94.788 (ss_hot) | yes |
+| startup_off | at most 1 % | 6.424e-06 | 7.7672e-05 (ss_hot, ramp 1) | 6.1624e-06 | 7.5095e-05 (ss_hot, ramp 100) | yes |
+| settling | at most 200 ns | 70.6 | 94.35 (ss_hot) | 71.491 | 95.075 (ss_hot) | yes |
 | noise, 125 C | at most 120 uV | 102.5 | 106.87 (ff_cold) | 102.47 | 106.91 (ff_cold) | yes |
-| gain_error_x8 | within 0.5%, 3 sigma of 30 samples | -0.1048 / +0.08789 | tt only | -0.07968 / +0.06403 | tt only | yes |
+| gain_error_x8 | within 0.5%, 3 sigma of 30 samples | -0.1048 / +0.08789 | tt only | -0.07969 / +0.06403 | tt only | yes |
 | gain_error_x2 | within 0.5%, 3 sigma of 30 samples | -0.1149 / +0.1002 | tt only | -0.08708 / +0.07361 | tt only | yes |
-| output_cm | within 30 mV | 4.024 | 10.154 (ss_cold) | -5.6359 | -11.892 (ff_hot) | yes |
-| power | at most 5 mW | 1.368 | tt only | 1.3761 | tt only | yes |
-| function_typ | at most 0.5 % FS | 0.004462 | tt only | 0.0034432 | tt only | yes |
-| function | at most 0.5 % FS | 0.004462 | 0.011002 (ss_hot) | 0.0034432 | 0.0098489 (ss_hot) | yes |
+| output_cm | within 30 mV | 4.024 | 10.154 (ss_cold) | -5.652 | -11.909 (ff_hot) | yes |
+| power | at most 5 mW | 1.368 | tt only | 1.3775 | tt only | yes |
+| function_typ | at most 0.5 % FS | 0.004462 | tt only | 0.0034814 | tt only | yes |
+| function | at most 0.5 % FS | 0.004462 | 0.011002 (ss_hot) | 0.0034814 | 0.0098064 (ss_hot) | yes |
 | ota_offset (own row) | at most 1.5 mV, sigma of 30 samples | 1.134 | tt only | 1.3846 | tt only | yes |
-| model_agreement | at most 0.1% FS | none | none | 0.0011329 | 0.0038581 (ff_hot) | yes |
+| model_agreement | at most 0.1% FS | none | none | 0.0011414 | 0.0037607 (ff_hot) | yes |
 | sfdr (stretch) | at least 72 dB | none | none | 79.53 | 78.68 (ss_hot) | yes, gates nothing |
 | model_gain (own row) | at least 85 dB | none | none | 108.68 | 103.24 (ff_hot) | yes |
 | logic_bench | no failures | none | none | 0 of 2212 checks | tt only | yes |
 | logic_reset | no unknown outputs | none | none | 0 of 256 outputs | tt only | yes |
 | logic_slack | no negative slack | none | none | 0.1456 ns (hold, fast) | tt only | yes |
 | logic_route | no violations | none | none | 0 | tt only | yes |
-| chop_function (own row) | at most 0.5 % FS | none | none | 0.0029912 | 0.0083929 (ff_hot) | yes |
-| chop_offset (own row) | within 20 uV | none | none | -0.0020584 | -0.014651 (ss_cold) | yes |
-| chop_overlap (own row) | at most 0 ns | none | none | -0.19472 | -0.14797 (ff_cold) | yes |
+| chop_function (own row) | at most 0.5 % FS | none | none | 0.0030404 | 0.0082883 (ff_hot) | yes |
+| chop_offset (own row) | within 20 uV | none | none | -0.0028049 | -0.014011 (ss_cold) | yes |
+| chop_overlap (own row) | at most 0 ns | none | none | -0.23196 | -0.17741 (ff_cold) | yes |
 
 The model rows compare the real-number model with the transistors, with the five drawn leaves
 extracted, and sfdr is the model's alone. The logic rows judge RTL and the mapped gain_ctrl in
@@ -92,9 +92,9 @@ schematic and is not covered. The gain errors are mean plus or minus 3 sigma of 
 samples at tt. The crossed twins and the larger gain_ctrl change the order in which the samples
 are drawn, so they are another set than the commit before the chopped mode drew (CI run of
 commit c811cea: x8 -0.095% to +0.084%, x2 -0.105% to +0.096%). Every other locked row's worst
-figure of that run lies within 0.3% of this one's, except function_typ (0.00338% FS against
-0.00344), model_agreement (0.00376% FS against 0.00386) and logic_slack (0.1436 ns against
-0.1456). The chopped mode's rows are the project's own (datasheet, Chopped mode). Noise is
+figure of that run lies within 0.3% of this one's, except settling (94.76 ns against 95.07,
+with the switch lines' new wire loads), function_typ (0.00338% FS against 0.00348) and
+logic_slack (0.1436 ns against 0.1456). The chopped mode's rows are the project's own (datasheet, Chopped mode). Noise is
 estimated from .noise of both phases at 125 C and includes kT/C of the sampling and amplifying
 phases, because ngspice has no periodic noise analysis.
 
@@ -110,7 +110,7 @@ crossed twins' junctions on the bottom plates). The output common mode's worst i
 
 | run | view | figure |
 |---|---|---|
-| gainerr, 30 samples at tt (CI of 78198cc, chopped mode in) | extracted | x8 -0.080% to +0.064%, x2 -0.087% to +0.074% |
+| gainerr, 30 samples at tt (CI of 3e52ecf, chopped mode in) | extracted | x8 -0.080% to +0.064%, x2 -0.087% to +0.074% |
 | gainerr, 30 samples at tt (CI of bd8ecce) | extracted | x8 -0.095% to +0.084%, x2 -0.105% to +0.096% |
 | gainerr, 30 samples at ss_cold (`make gainerr-corners`) | extracted | x8 -0.097% to +0.094%, x2 -0.106% to +0.106% |
 | gainerr, 30 samples at ff_hot (`make gainerr-corners`) | extracted | x8 -0.101% to +0.068%, x2 -0.111% to +0.082% |

@@ -173,10 +173,12 @@ straight half of its chopped pair.
 | chopped mode, four jobs | 78198cc | 17:55 | 15.9 min | 2980 s, alone |
 | chopped mode, four jobs, documents since | 47dce8d | 18:30 | 15.9 min | 2886 s, alone |
 | chopped mode, four jobs, x8's flow load | 4153f28 | 18:50 | 17.3 min | 3147 s, alone |
+| documents since | 15d00bc | 19:10 | 16.1 min | 2845 s, with settle and chop runs beside its first minutes |
+| switch lines' wire loads | 3e52ecf | 19:28 | 15.8 min | 2836 s, alone |
 
-These ran on one machine on 2026-12-25. With the chopped mode CI takes 0.49 to 0.53 of
-842afb0's CPU time in three runs whose figures are the same, above the 0.45 set for it, against
-0.31 for commit c811cea. The three differ by 9% with nothing else running, which is the
+These ran on one machine on 2026-12-25. With the chopped mode CI takes 0.48 to 0.53 of
+842afb0's CPU time in five runs at four jobs, above the 0.45 set for it, against 0.31 for
+commit c811cea. Three runs of one design differ by 9% with nothing else running, which is the
 machine's own spread. Four jobs at a time took the
 same wall time as eight and 28% less CPU time (0.70 of 842afb0's with eight). Of the 1144 s
 that the chopped mode adds against c811cea, an estimate from the per-run times above puts about

@@ -3,8 +3,8 @@
 LUGSCA is a fully differential switched-capacitor gain stage on SKY130 for a power-management
 chip. It amplifies a divided battery-voltage or shunt-current sense tap by 2 or 8, selected by a
 pin, and drives the 1 pF sampling array of the chip's SAR ADC at a 0.9 V common mode. In x8 a
-0.5 V output step settles to 0.02% within 95 ns at the slowest corner (ss_hot, extracted, CI
-run of commit 78198cc), at a 2 MHz conversion rate, from 1.7 to 1.9 V and from -40 to 125 C.
+0.5 V output step settles to 0.02% within 96 ns at the slowest corner (ss_hot, extracted, CI
+run of commit 3e52ecf), at a 2 MHz conversion rate, from 1.7 to 1.9 V and from -40 to 125 C.
 
 The amplifier is a folded-cascode OTA whose NMOS and PMOS cascodes are each held by a booster
 amplifier (gain boosting, as in the thesis Design of Operational Amplifier for Pipelined Analog
@@ -72,14 +72,14 @@ capacitors, 1.9 V, -40 and 125 C).
 Each cell gives the least value, the value at tt and the greatest value over the five corners
 (for start-up, over the three supply ramps as well). The schematic column is the CI run of
 commit 842afb0, the last before the layouts, with estimated wire loads. The extracted column is
-the CI run of commit 78198cc, in which ota_core, boost_n, boost_p, cmfb and bias are
+the CI run of commit 3e52ecf, in which ota_core, boost_n, boost_p, cmfb and bias are
 simulated from Magic's capacitance-only extraction of their layouts and the sampler, tgate,
 clkgen and gain_ctrl from their schematics. Every row but the chopped mode's is judged with chop
 tied low. The model column is the real-number model in the
 same run, whose OTA gain is its block run's (the project's row model_gain). The schematic column
 predates the sampling units' change from 250 to 300 fF, which moved noise, settling and the gain
 errors, and the chopped mode. The crossed twins and the larger gain_ctrl also change the order in
-which the mismatch samples are drawn, so the gain errors of commit 78198cc come from another set
+which the mismatch samples are drawn, so the gain errors of commit 3e52ecf come from another set
 of 30 samples than those of the commit before the chopped mode (x8 -0.095% to +0.084% in the CI
 run of commit c811cea). Gain errors are mean minus and plus 3 sigma of 30 mismatch samples at tt, and noise is
 estimated from .noise of both phases with kT/C included, because ngspice has no periodic noise
@@ -97,19 +97,19 @@ analysis. The table is written by scripts/datasheet_table.py from the two runs' 
 | PMOS booster common-mode phase margin |  | 45 deg min | 64.46 / 65.78 / 66.52 | 58.56 / 60.8 / 62.56 | - |
 | bias start-up time | ramps of 0, 1 and 100 us | 10 us max | 0 / 0.03652 / 0.05299 | 0 / 0.04637 / 0.0631 | - |
 | start-up branch current | of the reference current | 1 % max | 5.312e-06 / 6.424e-06 / 7.767e-05 | 4.997e-06 / 6.162e-06 / 7.51e-05 | - |
-| x8 settling, 0.5 V step to 0.02% | 1 pF load a side | 200 ns max | 52.46 / 70.6 / 94.35 | 51.78 / 71.08 / 94.79 | - |
+| x8 settling, 0.5 V step to 0.02% | 1 pF load a side | 200 ns max | 52.46 / 70.6 / 94.35 | 51.52 / 71.49 / 95.07 | - |
 | input-referred noise, x8 | 125 C, both phases | 120 uV max | 99.84 / 102.5 / 106.9 | 99.53 / 102.5 / 106.9 | - |
-| x8 gain error | tt, mean and 3 sigma of 30 | +-0.5 % max | -0.1048 to +0.08789 | -0.07968 to +0.06403 | - |
+| x8 gain error | tt, mean and 3 sigma of 30 | +-0.5 % max | -0.1048 to +0.08789 | -0.07969 to +0.06403 | - |
 | x2 gain error | tt, mean and 3 sigma of 30 | +-0.5 % max | -0.1149 to +0.1002 | -0.08708 to +0.07361 | - |
-| output common mode less 0.9 V | end of each phase 2 | +-30 mV max | -9.392 / 4.024 / 10.15 | -11.89 / -5.636 / -1.467 | - |
-| supply power | 2 MHz, tt | 5 mW max | 1.368 | 1.376 | - |
-| worst settled output error | x8 and x2, from power-up | 0.5 % FS max | 0.003833 / 0.004462 / 0.011 | 0.002975 / 0.003443 / 0.009849 | - |
+| output common mode less 0.9 V | end of each phase 2 | +-30 mV max | -9.392 / 4.024 / 10.15 | -11.91 / -5.652 / -1.476 | - |
+| supply power | 2 MHz, tt | 5 mW max | 1.368 | 1.378 | - |
+| worst settled output error | x8 and x2, from power-up | 0.5 % FS max | 0.003833 / 0.004462 / 0.011 | 0.003017 / 0.003481 / 0.009806 | - |
 | OTA input offset, sigma | tt, 30 samples | 1.5 mV max | 1.134 | 1.385 | - |
-| model against transistors, x8 | settled outputs, one chopped pair | 0.1 % FS max | - | - | 0.001133 / 0.001133 / 0.003858 |
+| model against transistors, x8 | settled outputs, one chopped pair | 0.1 % FS max | - | - | 0.001141 / 0.001141 / 0.003761 |
 | SFDR at 1.6 Vpp differential | model, coherent sine | 72 dB min (stretch) | - | - | 78.68 / 79.53 / 80.01 |
-| chopped mode, output times its sign | x8 and x2 pairs, range change | 0.5 % FS max | - | 0.002699 / 0.002991 / 0.008393 | - |
-| chopped mode, residual offset of a pair | x8, 0 V, input-referred | +-20 uV max | - | -0.01465 / -0.002058 / 0.003889 | - |
-| straight and crossed switches on together | reset included | 0 ns max | - | -0.2649 / -0.1947 / -0.148 | - |
+| chopped mode, output times its sign | x8 and x2 pairs, range change | 0.5 % FS max | - | 0.002778 / 0.00304 / 0.008288 | - |
+| chopped mode, residual offset of a pair | x8, 0 V, input-referred | +-20 uV max | - | -0.01401 / -0.002805 / 0.004305 | - |
+| straight and crossed switches on together | reset included | 0 ns max | - | -0.3101 / -0.232 / -0.1774 | - |
 
 With chop low the output offset is not cancelled: over the 30 mismatch samples of the extracted
 CI run of commit bd8ecce the x8 output offset is 15.5 mV rms (-36.3 to +17.2 mV) at tt. The gain
@@ -196,16 +196,16 @@ The chop bench converts, with chop high from before reset is released, a straigh
 x8 conversion at 0 V and at +0.75 V of output, a straight x8 conversion at +0.4 V on the
 phi2 edge at which a change to x2 is pending, a straight and a crossed x2 conversion at +0.75 V
 and a straight x2 conversion at -0.4 V, then asserts reset 100 ns into phase 1 of the next,
-crossed conversion. Figures of the CI run of commit 78198cc, with the drawn leaves extracted and
+crossed conversion. Figures of the CI run of commit 3e52ecf, with the drawn leaves extracted and
 the sampler, clkgen and gain_ctrl schematic:
 
 | corner | output times its sign, worst | residual offset, x8 pair at 0 V | twins' overlap (negative is a gap) |
 |---|---|---|---|
-| tt | 0.0030 % FS | -0.002 uV | -0.195 ns |
-| ss_cold | 0.0033 % FS | -0.015 uV | -0.242 ns |
-| ss_hot | 0.0080 % FS | -0.012 uV | -0.265 ns |
-| ff_cold | 0.0027 % FS | 0.004 uV | -0.148 ns |
-| ff_hot | 0.0084 % FS | 0.004 uV | -0.171 ns |
+| tt | 0.0030 % FS | -0.003 uV | -0.232 ns |
+| ss_cold | 0.0033 % FS | -0.014 uV | -0.294 ns |
+| ss_hot | 0.0080 % FS | -0.012 uV | -0.310 ns |
+| ff_cold | 0.0028 % FS | 0.003 uV | -0.177 ns |
+| ff_hot | 0.0083 % FS | 0.004 uV | -0.201 ns |
 | limit | 0.5 % FS max | +-20 uV max | 0 ns max |
 
 Residual offset. With bottom-plate sampling the charge on each summing node is fixed when p1
@@ -221,7 +221,8 @@ averaged result and not as offset.
 
 clkgen's decode alone (benches/clkgen_decode.sp, `signoff sim diag/lugsca_extra.toml
 clkgen_decode`, schematic, clkgen of commit f0adf37) drives its outputs into the sampler's
-estimated gate loads, toggles swap on every phi2 edge, and clears swap in phase 1 of a crossed
+estimated gate loads, without the 30 fF of wire that each line has in the whole stage, toggles
+swap on every phi2 edge, and clears swap in phase 1 of a crossed
 and of a straight conversion:
 
 | corner | overlap, group A | overlap, group B | p1 falling to p1d_s and p1d_c falling | last input enable falling to p2 rising |
@@ -264,7 +265,7 @@ The chopped residual of 1.05 uV is the record's own noise (the mean of 4096 conv
 about 1.4 uV rms). These are figures of the model of commit f0adf37, unchanged since, run by
 `make chop-record` at 17:40 UTC on 2026-12-25, whose typical flicker density is the noise
 bench's fit for the amplifying phase (152.2 nV per root hertz at 1 kHz, input-referred, tt, in
-the model bench of the CI run of commit 78198cc with the drawn leaves extracted).
+the model bench of the CI run of commit 3e52ecf with the drawn leaves extracted).
 
 ## Typical characteristics
 
@@ -283,8 +284,9 @@ the model bench of the CI run of commit 78198cc with the drawn leaves extracted)
 The curves are drawn by `make datasheet-plots` (scripts/plot_datasheet.py) from the settle
 bench at tt and ss_hot, the model_params bench at the five corners, the model bench at tt and
 the noise bench at tt and 125 C, each a `signoff sim` run of commit 78198cc's design with the
-five drawn leaves extracted, and the model bench's last conversion is the crossed half of its
-chopped pair. The layout is ota_core's GDS as layout/ota_core.tcl draws it.
+five drawn leaves extracted, before the top level's switch lines got their wire loads (settling
+at ss_hot 94.8 ns there against 95.1 ns now), and the model bench's last conversion is the
+crossed half of its chopped pair. The layout is ota_core's GDS as layout/ota_core.tcl draws it.
 
 ![ota_core layout](plots/ota_core_layout.png)
 
@@ -338,9 +340,9 @@ signs.
 | ss_cold | 107.7 dB | 102.7 dB | -0.025 | 0.382 | 1.47 V | 9.22 ns | 0.082 ns | 69.2 V/us | 48.5 uV | 57.6 uV | 151.8 nV/rtHz | 0.0012 % FS | 79.4 dB |
 | ss_hot | 105.1 dB | 84.9 dB | -0.728 | 4.93 | 1.37 V | 9.85 ns | 0.087 ns | 74.1 V/us | 62.5 uV | 77.4 uV | 167.1 nV/rtHz | 0.0030 % FS | 78.7 dB |
 | ff_cold | 110.8 dB | 108.8 dB | 0.0237 | 0.101 | 1.70 V | 6.11 ns | 0.184 ns | 104.4 V/us | 44.1 uV | 63.1 uV | 145.0 nV/rtHz | 0.0015 % FS | 80.0 dB |
-| ff_hot | 103.2 dB | 88.4 dB | -0.251 | 2.33 | 1.42 V | 5.58 ns | 0.325 ns | 118.9 V/us | 62.0 uV | 87.1 uV | 167.6 nV/rtHz | 0.0039 % FS | 78.8 dB |
+| ff_hot | 103.2 dB | 88.4 dB | -0.251 | 2.33 | 1.42 V | 5.58 ns | 0.325 ns | 118.9 V/us | 62.0 uV | 87.1 uV | 167.6 nV/rtHz | 0.0038 % FS | 78.8 dB |
 
-The parameters come from the model bench in the CI run of commit 78198cc, with the drawn leaves
+The parameters come from the model bench in the CI run of commit 3e52ecf, with the drawn leaves
 extracted. The gain at 0.8 V is the lower of the incremental gains
 at plus and minus 0.8 V, and the swing at ff_cold is the sweep's own reach, since the gain stays
 above 40 dB out to 1.7 V there. Noise here is at each corner's own temperature; the noise row is
@@ -359,7 +361,7 @@ corner's parameters, and the shape of the output's approach to its swing.
 ## Application notes
 
 - The output offset of the OTA (1.38 mV rms input-referred at tt, extracted, CI run of commit
-  78198cc) reaches the output multiplied by about ten. With chop low it is not cancelled in this
+  3e52ecf) reaches the output multiplied by about ten. With chop low it is not cancelled in this
   IP and must be removed above it, for example by the SAR's offset calibration. With chop high
   the back end cancels it by averaging a straight and a crossed conversion of one range, within
   the chopped mode's full scale of 0.75 V a side.

@@ -300,5 +300,4 @@ The top level carried an estimated 30 fF only on p1 and p2, although every line 
 the sampler (p1_b, p2_b, p2x, hold, the four input enables and their complements) runs the
 length of the sampling array. Each of them now carries 30 fF until the sampler and clkgen are
 drawn. At ss_hot settling moved from 94.79 to 95.07 ns and the twins' gap from 0.265 to 0.310
-ns (`signoff sim` of settle and chop at tt and ss_hot, drawn leaves extracted, before the CI
-run that the documents now cite).
+ns (CI runs of commits 4153f28 and 3e52ecf, drawn leaves extracted, the rest schematic).
