@@ -175,11 +175,12 @@ straight half of its chopped pair.
 | chopped mode, four jobs, x8's flow load | 4153f28 | 18:50 | 17.3 min | 3147 s, alone |
 | documents since | 15d00bc | 19:10 | 16.1 min | 2845 s, with settle and chop runs beside its first minutes |
 | switch lines' wire loads | 3e52ecf | 19:28 | 15.8 min | 2836 s, alone |
+| documents since | 1f1c156 | 19:45 | 18.3 min | 3357 s, alone |
 
-These ran on one machine on 2026-12-25. With the chopped mode CI takes 0.48 to 0.53 of
-842afb0's CPU time in five runs at four jobs, above the 0.45 set for it, against 0.31 for
-commit c811cea. Three runs of one design differ by 9% with nothing else running, which is the
-machine's own spread. Four jobs at a time took the
+These ran on one machine on 2026-12-25. With the chopped mode CI takes 0.48 to 0.57 of
+842afb0's CPU time in six runs at four jobs, above the 0.45 set for it, against 0.31 for commit
+c811cea. 3e52ecf and 1f1c156 differ only in documents and took 2836 and 3357 s, both alone, so
+the machine's own spread is near a fifth. Four jobs at a time took the
 same wall time as eight and 28% less CPU time (0.70 of 842afb0's with eight). Of the 1144 s
 that the chopped mode adds against c811cea, an estimate from the per-run times above puts about
 600 s in the chop bench and its fault's rerun and most of the rest in the dearer whole-stage
