@@ -31,14 +31,18 @@ rrst rst_src rst_n 1k
 vgain gain_src 0 pwl(0 {vdd} {tslot-150n} {vdd} {tslot-149n} 0)
 rgain gain_src gain 1k
 
-* plus then minus in x8, plus then minus in x2, at 0.7 V common mode
+* plus then minus in x8, plus then minus in x2, at 0.7 V common mode, or with tap_top set
+* with the upper tap 20 mV below vdd
+.param tap_top=0
+.param cm8={tap_top ? vdd-0.02-vdiff8/2 : 0.7}
+.param cm2={tap_top ? vdd-0.02-vdiff2/2 : 0.7}
 .param t1={tslot+period-150n}
 .param t2={tslot+2*period-150n}
 .param t3={tslot+3*period-150n}
-vinp_source vinp 0 pwl(0 {0.7+vdiff8/2} {t1} {0.7+vdiff8/2} {t1+1n} {0.7-vdiff8/2}
-+ {t2} {0.7-vdiff8/2} {t2+1n} {0.7+vdiff2/2} {t3} {0.7+vdiff2/2} {t3+1n} {0.7-vdiff2/2})
-vinn_source vinn 0 pwl(0 {0.7-vdiff8/2} {t1} {0.7-vdiff8/2} {t1+1n} {0.7+vdiff8/2}
-+ {t2} {0.7+vdiff8/2} {t2+1n} {0.7-vdiff2/2} {t3} {0.7-vdiff2/2} {t3+1n} {0.7+vdiff2/2})
+vinp_source vinp 0 pwl(0 {cm8+vdiff8/2} {t1} {cm8+vdiff8/2} {t1+1n} {cm8-vdiff8/2}
++ {t2} {cm8-vdiff8/2} {t2+1n} {cm2+vdiff2/2} {t3} {cm2+vdiff2/2} {t3+1n} {cm2-vdiff2/2})
+vinn_source vinn 0 pwl(0 {cm8-vdiff8/2} {t1} {cm8-vdiff8/2} {t1+1n} {cm8+vdiff8/2}
++ {t2} {cm8+vdiff8/2} {t2+1n} {cm2-vdiff2/2} {t3} {cm2-vdiff2/2} {t3+1n} {cm2+vdiff2/2})
 rinp vinp pin_inp 1k
 rinn vinn pin_inn 1k
 
