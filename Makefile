@@ -5,7 +5,7 @@ CONFIG := signoff/lugsca.toml
 BENCH ?= stage
 CORNER ?= tt
 
-LEAVES := ota_core boost_n boost_p cmfb bias tgate clkgen
+LEAVES := ota_core boost_n boost_p cmfb bias tgate tgate_tap clkgen
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -43,27 +43,28 @@ rpreset preset_src preset 1k
 xdut phi1 phi2 x8 preset swap p1 p1_b p1d_s p1d_s_b p1d_c p1d_c_b p1dx_s p1dx_s_b p1dx_c p1dx_c_b
 + p2 p2_b p2x p2x_b hold hold_b pre pre_b vdd 0 clkgen
 
-* Gate loads of the sampler's tgates, 4.5 fF on the enable and as much on the complement for
-* each switch. That is the charge that a full swing moves into one tgate at tt (its nfet and pfet
-* dummy on the enable, its pfet and nfet dummy on the complement), less than the gate area
-* suggests because each device conducts over part of the swing only. The top level's 30 fF of
-* wiring is added on p1 and p2, and the CMFB's small switches are left out.
-cp1 p1 0 48f
-cp1_b p1_b 0 18f
-cp1d_s p1d_s 0 18f
-cp1d_s_b p1d_s_b 0 18f
-cp1d_c p1d_c 0 18f
-cp1d_c_b p1d_c_b 0 18f
-cp1dx_s p1dx_s 0 54f
-cp1dx_s_b p1dx_s_b 0 54f
-cp1dx_c p1dx_c 0 54f
-cp1dx_c_b p1dx_c_b 0 54f
-cp2 p2 0 43.5f
-cp2_b p2_b 0 13.5f
-cp2x p2x 0 40.5f
-cp2x_b p2x_b 0 40.5f
-chold hold 0 27f
-chold_b hold_b 0 27f
+* Gate loads of the sampler's switches: the charge that a full swing moves into one switch at tt
+* with both its sides at 0.9 V, over vdd, is 4.1 fF on a tgate's enable and 5.5 fF on its
+* complement, and 6.8 and 8.8 fF on a tgate_tap's, less than the gate area suggests because each
+* device conducts over part of the swing only. tgate serves the summing nodes and the output short
+* (p1), tgate_tap every other switch. The top level's 30 fF of wiring is added on p1 and p2, and
+* the CMFB's small switches are left out.
+cp1 p1 0 46.4f
+cp1_b p1_b 0 22f
+cp1d_s p1d_s 0 27.2f
+cp1d_s_b p1d_s_b 0 35.2f
+cp1d_c p1d_c 0 27.2f
+cp1d_c_b p1d_c_b 0 35.2f
+cp1dx_s p1dx_s 0 81.6f
+cp1dx_s_b p1dx_s_b 0 105.6f
+cp1dx_c p1dx_c 0 81.6f
+cp1dx_c_b p1dx_c_b 0 105.6f
+cp2 p2 0 50.4f
+cp2_b p2_b 0 26.4f
+cp2x p2x 0 61.2f
+cp2x_b p2x_b 0 79.2f
+chold hold 0 40.8f
+chold_b hold_b 0 52.8f
 cpre pre 0 5f
 cpre_b pre_b 0 5f
 

@@ -32,10 +32,12 @@ vgain gain_src 0 pwl(0 {vdd} {tslot-150n} {vdd} {tslot-149n} 0)
 rgain gain_src gain 1k
 
 * plus then minus in x8, plus then minus in x2, at 0.7 V common mode, or with tap_top set
-* with the upper tap 20 mV below vdd
-.param tap_top=0
-.param cm8={tap_top ? vdd-0.02-vdiff8/2 : 0.7}
-.param cm2={tap_top ? vdd-0.02-vdiff2/2 : 0.7}
+* with the upper tap 20 mV below vdd, or with tap_bottom set with the lower tap 20 mV above ground
+.param tap_top=0 tap_bottom=0
+.param top8={tap_top ? vdd-0.02-vdiff8/2 : 0.7}
+.param top2={tap_top ? vdd-0.02-vdiff2/2 : 0.7}
+.param cm8={tap_bottom ? 0.02+vdiff8/2 : top8}
+.param cm2={tap_bottom ? 0.02+vdiff2/2 : top2}
 .param t1={tslot+period-150n}
 .param t2={tslot+2*period-150n}
 .param t3={tslot+3*period-150n}

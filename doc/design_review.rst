@@ -235,6 +235,11 @@ case, its severity, the fix taken and the bench, row or run that covers it.
        (ff_cold) in the CI run of commit 3e52ecf (clkgen schematic), and clkgen's decode bench
        (outside CI, schematic) shows
        at least 0.154 ns at every corner with reset clearing swap in phase 1.
+   * - 25
+     - A tap near vdd at 125 C: the off switches' lvt PMOS devices leak, and the gain collapses.
+     - serious
+     - tgate_tap on every tap-side switch: standard PMOS, native NMOS in series with lvt PMOS.
+     - gain_error_top_x8 and gain_error_top_x2, every corner.
    * - minor
      - The layout fault's build must rerun the patched script; ``make check`` must compare
        only the leaves that still have a device list; a shorter minimum reset needs a startup

@@ -274,14 +274,15 @@ corners and the main curves.
 | boost_p | xschem/boost_p.sch | folded-cascode booster with an NMOS pair on the PMOS-cascode sources (vdd - 0.20 V), continuous-time CMFB to vcasp |
 | cmfb | xschem/cmfb.sch | switched-capacitor CMFB on cap_mim_m3_1, its switches and the reset preset |
 | bias | xschem/bias.sch | beta multiplier on res_high_po with start-up, cascoded mirrors for every bias current, vcasn and vcasp |
-| tgate | xschem/tgate.sch | lvt transmission gate with half-size dummies |
+| tgate | xschem/tgate.sch | lvt transmission gate with half-size dummies, for the summing nodes and the output short |
+| tgate_tap | xschem/tgate_tap.sch | transmission gate for every switch on a tap, vcm or a bottom plate: an lvt NMOS, a standard-threshold PMOS, and a native NMOS in series with an lvt PMOS for the middle of the range, so that no PMOS leaks with a tap near vdd when hot |
 | clkgen | xschem/clkgen.sch | phase buffers, the delayed-fall input phase, x8 gating, the break-before-make straight and crossed decode, complementary outputs, reset state |
 | ota | spice/ota.spice | ota_core, both boosters and cmfb, with cmc brought out |
 | sampler | spice/sampler.spice | groups A and B of eight units a side, feedback units and their switches, and a crossed twin of every input switch |
 | lugsca | spice/lugsca.spice | top level: ota, sampler, bias, clkgen and gain_ctrl |
 | gain_ctrl | rtl/gain_ctrl.sv | gain and chop synchronisers, range register, ready, the preset request, and the swap and sign registers on phi2, mapped by Yosys onto sky130_fd_sc_hd |
 
-All seven leaves are drawn xschem schematics, each the file that is edited, with the reason for
+All eight leaves are drawn xschem schematics, each the file that is edited, with the reason for
 each size beside its device. ota_core, boost_n, boost_p, cmfb and bias have their supplies at
 the top and bottom and their two halves mirrored about a centre line. clkgen is drawn at
 transistor level in gate groups, the phase logic on the left and the nine driver groups on the

@@ -301,3 +301,31 @@ the sampler (p1_b, p2_b, p2x, hold, the four input enables and their complements
 length of the sampling array. Each of them now carries 30 fF until the sampler and clkgen are
 drawn. At ss_hot settling moved from 94.79 to 95.07 ns and the twins' gap from 0.265 to 0.310
 ns (CI runs of commits 4153f28 and 3e52ecf, drawn leaves extracted, the rest schematic).
+
+## The off switches leaked with a tap near vdd when hot
+
+Every switch on a tap or a floating bottom plate was a tgate whose pfet_01v8_lvt is off with
+its gate at vdd: the crossed twins, group B's input and hold switches, the bottom-plate shorts,
+and the input switches in phase 2. With a tap within tens of millivolts of vdd such a device
+sits near Vgs = 0, and at 125 C it leaks microamps. The current drops across the tap's 1 kohm
+while the plates sample, and charges the floating plates in phase 2. The stage, gainerr and
+settle benches held the taps' common mode between 0.6 and 1.2 V, so none of them saw it. With
+the upper tap 20 mV below vdd (`signoff sim signoff/lugsca.toml gainerr --at tap_top=1
+--samples 0` on commit 69ace3d, drawn leaves extracted, the rest schematic) the x8 gain error
+was -19.06% at ff_hot and -0.69% at ss_hot, and the x2 error -5.81% at ff_hot.
+
+A trial copy with every tgate's PMOS standard-threshold pfet_01v8 at the same size gave -0.019%
+in x8 at ff_hot with the upper tap 20 mV below vdd, so the leak was the cause, but it left a gap
+near 1 V at ss_cold, where neither the lvt NMOS nor the standard PMOS conducts well at 1.7 V
+and -40 C: the settle bench at ss_cold with the taps' common mode moved from 0.7 to 0.99 V gave
+281.7 ns and a step of 0.27 V where 0.5 V was due (the same copy, signoff sim, schematic
+sampler). That copy was not kept.
+
+The fix is a second switch leaf, tgate_tap, for every switch on a tap, on vcm for the plates or
+on a bottom plate: the lvt NMOS of tgate, a standard-threshold PMOS of tgate's size, and a
+native nfet_03v3_nvt in series with an lvt PMOS for the middle of the range. Off, the native
+device blocks the lvt PMOS's leak near vdd and the lvt PMOS blocks the native device near
+ground. The summing-node and output-short switches keep tgate. The settle bench at ss_cold with
+the taps' common mode at 0.99 V now gives 94.76 ns, against 94.90 ns before the change (a copy
+of the bench on the working trees of both, signoff sim, drawn leaves extracted). The rows
+gain_error_top_x8 and gain_error_top_x2 judge the upper tap 20 mV below vdd at every corner.
