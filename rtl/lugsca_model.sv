@@ -23,11 +23,11 @@ module lugsca_model (
     real gain_db            = 108.68;   // ota dc gain at zero differential output
     real fall_a2            = -0.02453; // gain fall with output swing, 1/V^2
     real fall_a4            = 0.4513;   // and 1/V^4
-    real tau1_ns            = 7.861;    // closed-loop dominant pole
-    real tau2_ns            = 0.08176;  // closed-loop second pole
-    real slew_v_per_us      = 87.44;    // differential output slew rate
+    real tau1_ns            = 7.870;    // closed-loop dominant pole
+    real tau2_ns            = 0.06990;  // closed-loop second pole
+    real slew_v_per_us      = 90.44;    // differential output slew rate
     real noise_sampling_uv  = 52.66;    // input-referred at x8, rms, phase 1 with its kT/C
-    real noise_amplifying_uv = 68.74;   // input-referred at x8, rms, phase 2, flicker included
+    real noise_amplifying_uv = 68.72;   // input-referred at x8, rms, phase 2, flicker included
     real swing_v            = 1.549;    // differential output where the ota's gain falls to 40 dB
     real flicker_nv_1k      = 152.2;    // phase 2 flicker at 1 kHz, input-referred at x8, nV/rtHz
 

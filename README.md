@@ -25,7 +25,9 @@ Each side samples the tap on eight 300 fF units (2.4 pF) in phase 1. In phase 2 
 plates of the two sides are shorted and the charge moves onto one 300 fF feedback unit, so
 the differential gain is Cs/Cf and the tap's common mode is rejected. In x2 only group A
 samples the tap, and group B holds its bottom plates at vcm, so the feedback factor and the
-settling are the same in both ranges.
+settling are the same in both ranges. The switches on the taps, on vcm for the plates and on
+the bottom plates are tgate_tap cells, in which no PMOS that is off leaks with a side at vdd, so
+each tap may lie anywhere from 0 V to vdd (datasheet, Function).
 
 With chop high the stage alternates the polarity of its sampling. Each input switch has a
 crossed twin on the same bottom plate, tied to the other tap, and on every second conversion
@@ -39,10 +41,10 @@ stage works as before.
 The five leaves of the amplifier and its bias (ota_core, boost_n, boost_p, cmfb, bias) are
 drawn, and every row below is judged on their extraction: Magic's capacitance-only extraction
 (`signoff extract`), with the fingers of each device merged back into one device of nf fingers
-by scripts/merge_fingers.py, every capacitor kept. tgate, clkgen, the sampler and the mapped
-gain_ctrl are schematic. The extracted columns come from the CI run of commit 3e52ecf at 19:28
-UTC on 2026-12-25 (`.ci/run` in a clean clone with an empty HOME, 8 cores), whose verdicts were
-SIGNOFF PASS for signoff/lugsca.toml, with all 28 rows met and the five planted faults caught,
+by scripts/merge_fingers.py, every capacitor kept. tgate, tgate_tap, clkgen, the sampler and the
+mapped gain_ctrl are schematic. The extracted columns come from the CI run of commit 1da3487 at
+04:21 UTC on 2026-12-26 (`.ci/run` in a clean clone with an empty HOME, 8 cores), whose verdicts
+were SIGNOFF PASS for signoff/lugsca.toml, with all 30 rows met and the five planted faults caught,
 and SIGNOFF PASS for signoff/lugsca_ota.toml. Every row but the chopped mode's three is judged
 with chop tied low. The schematic columns are the CI runs of commit 842afb0, the last commit
 before the layouts, with junction areas and estimated wire loads, sampling units of 250 fF
@@ -52,34 +54,36 @@ is named beside each figure.
 | row | limit | schematic, tt | schematic, worst | extracted, tt | extracted, worst | met |
 |---|---|---|---|---|---|---|
 | ota_gain | at least 85 dB | 106.6 | 102.53 (ff_hot) | 108.68 | 103.24 (ff_hot) | yes |
-| x8_pm | at least 60 deg | 89.58 | 87.433 (ff_hot) | 89.416 | 87.025 (ff_hot) | yes |
-| x2_pm | at least 60 deg | 91.53 | 89.011 (ff_hot) | 91.799 | 89.012 (ff_hot) | yes |
-| cm_pm | at least 45 deg | 83 | 82.327 (ss_cold) | 82.761 | 82.218 (ss_cold) | yes |
-| boost_n_pm | at least 45 deg | 72.8 | 71.853 (ss_cold) | 66.221 | 64.676 (ss_cold) | yes |
-| boost_p_pm | at least 45 deg | 66.66 | 65.876 (ff_cold) | 53.379 | 51.537 (ff_hot) | yes |
-| boost_n_cm_pm | at least 45 deg | 60.65 | 57.677 (ff_hot) | 51.063 | 49.378 (ff_hot) | yes |
-| boost_p_cm_pm | at least 45 deg | 65.78 | 64.464 (ff_hot) | 60.803 | 58.556 (ff_hot) | yes |
+| x8_pm | at least 60 deg | 89.58 | 87.433 (ff_hot) | 89.888 | 87.339 (ff_hot) | yes |
+| x2_pm | at least 60 deg | 91.53 | 89.011 (ff_hot) | 92.087 | 89.247 (ff_hot) | yes |
+| cm_pm | at least 45 deg | 83 | 82.327 (ss_cold) | 82.779 | 82.217 (ss_cold) | yes |
+| boost_n_pm | at least 45 deg | 72.8 | 71.853 (ss_cold) | 66.214 | 64.676 (ss_cold) | yes |
+| boost_p_pm | at least 45 deg | 66.66 | 65.876 (ff_cold) | 53.44 | 51.57 (ff_hot) | yes |
+| boost_n_cm_pm | at least 45 deg | 60.65 | 57.677 (ff_hot) | 51.059 | 49.39 (ff_hot) | yes |
+| boost_p_cm_pm | at least 45 deg | 65.78 | 64.464 (ff_hot) | 60.801 | 58.57 (ff_hot) | yes |
 | startup | at most 10 us | 0.03652 | 0.052992 (ss_hot, ramp 0) | 0.046371 | 0.063097 (ss_cold, ramp 0) | yes |
 | startup_off | at most 1 % | 6.424e-06 | 7.7672e-05 (ss_hot, ramp 1) | 6.1624e-06 | 7.5095e-05 (ss_hot, ramp 100) | yes |
-| settling | at most 200 ns | 70.6 | 94.35 (ss_hot) | 71.491 | 95.075 (ss_hot) | yes |
-| noise, 125 C | at most 120 uV | 102.5 | 106.87 (ff_cold) | 102.47 | 106.91 (ff_cold) | yes |
-| gain_error_x8 | within 0.5%, 3 sigma of 30 samples | -0.1048 / +0.08789 | tt only | -0.07969 / +0.06403 | tt only | yes |
-| gain_error_x2 | within 0.5%, 3 sigma of 30 samples | -0.1149 / +0.1002 | tt only | -0.08708 / +0.07361 | tt only | yes |
-| output_cm | within 30 mV | 4.024 | 10.154 (ss_cold) | -5.652 | -11.909 (ff_hot) | yes |
-| power | at most 5 mW | 1.368 | tt only | 1.3775 | tt only | yes |
-| function_typ | at most 0.5 % FS | 0.004462 | tt only | 0.0034814 | tt only | yes |
-| function | at most 0.5 % FS | 0.004462 | 0.011002 (ss_hot) | 0.0034814 | 0.0098064 (ss_hot) | yes |
+| settling | at most 200 ns | 70.6 | 94.35 (ss_hot) | 71.25 | 94.154 (ss_hot) | yes |
+| noise, 125 C | at most 120 uV | 102.5 | 106.87 (ff_cold) | 102.42 | 106.85 (ff_cold) | yes |
+| gain_error_x8 | within 0.5%, 3 sigma of 30 samples | -0.1048 / +0.08789 | tt only | -0.08732 / +0.06427 | tt only | yes |
+| gain_error_x2 | within 0.5%, 3 sigma of 30 samples | -0.1149 / +0.1002 | tt only | -0.09141 / +0.0724 | tt only | yes |
+| gain_error_top_x8 (own row) | within 0.5%, upper tap 20 mV below vdd, nominal | none | none | -0.020255 | -0.052029 (ss_hot) | yes |
+| gain_error_top_x2 (own row) | within 0.5%, upper tap 20 mV below vdd, nominal | none | none | -0.0068 | -0.018496 (ff_hot) | yes |
+| output_cm | within 30 mV | 4.024 | 10.154 (ss_cold) | -7.175 | -14.218 (ff_hot) | yes |
+| power | at most 5 mW | 1.368 | tt only | 1.3788 | tt only | yes |
+| function_typ | at most 0.5 % FS | 0.004462 | tt only | 0.0090991 | tt only | yes |
+| function | at most 0.5 % FS | 0.004462 | 0.011002 (ss_hot) | 0.0090991 | 0.016302 (ss_hot) | yes |
 | ota_offset (own row) | at most 1.5 mV, sigma of 30 samples | 1.134 | tt only | 1.3846 | tt only | yes |
-| model_agreement | at most 0.1% FS | none | none | 0.0011414 | 0.0037607 (ff_hot) | yes |
+| model_agreement | at most 0.1% FS | none | none | 0.0064582 | 0.012946 (ff_hot) | yes |
 | sfdr (stretch) | at least 72 dB | none | none | 79.53 | 78.68 (ss_hot) | yes, gates nothing |
 | model_gain (own row) | at least 85 dB | none | none | 108.68 | 103.24 (ff_hot) | yes |
 | logic_bench | no failures | none | none | 0 of 2212 checks | tt only | yes |
 | logic_reset | no unknown outputs | none | none | 0 of 256 outputs | tt only | yes |
 | logic_slack | no negative slack | none | none | 0.1456 ns (hold, fast) | tt only | yes |
 | logic_route | no violations | none | none | 0 | tt only | yes |
-| chop_function (own row) | at most 0.5 % FS | none | none | 0.0030404 | 0.0082883 (ff_hot) | yes |
-| chop_offset (own row) | within 20 uV | none | none | -0.0028049 | -0.014011 (ss_cold) | yes |
-| chop_overlap (own row) | at most 0 ns | none | none | -0.23196 | -0.17741 (ff_cold) | yes |
+| chop_function (own row) | at most 0.5 % FS | none | none | 0.0082893 | 0.016104 (ff_hot) | yes |
+| chop_offset (own row) | within 20 uV | none | none | -1.1083 | -1.765 (ss_cold) | yes |
+| chop_overlap (own row) | at most 0 ns | none | none | -0.24021 | -0.18529 (ff_cold) | yes |
 
 The model rows compare the real-number model with the transistors, with the five drawn leaves
 extracted, and sfdr is the model's alone. The logic rows judge RTL and the mapped gain_ctrl in
@@ -89,12 +93,23 @@ corner with the same figures as above, and the project's row summing_coupling gi
 either summing node to its own output (at most 0.3 fF): the extraction holds no capacitor
 between vinn and voutp or between vinp and voutn in ota_core. The sampler's wiring stays
 schematic and is not covered. The gain errors are mean plus or minus 3 sigma of 30 mismatch
-samples at tt. The crossed twins and the larger gain_ctrl change the order in which the samples
-are drawn, so they are another set than the commit before the chopped mode drew (CI run of
-commit c811cea: x8 -0.095% to +0.084%, x2 -0.105% to +0.096%). Every other locked row's worst
-figure of that run lies within 0.3% of this one's, except settling (94.76 ns against 95.07,
-with the switch lines' new wire loads), function_typ (0.00338% FS against 0.00348) and
-logic_slack (0.1436 ns against 0.1456). The chopped mode's rows are the project's own (datasheet, Chopped mode). Noise is
+samples at tt. The tap-side switches (tgate_tap) carry other devices with their own mismatch, so
+the samples are another set than those of the CI run of commit 3e52ecf, the last before them
+(x8 -0.080% to +0.064%, x2 -0.087% to +0.074%). Against that run, settling at ss_hot moved from
+95.07 to 94.15 ns, function from 0.0098 to 0.0163% FS (ss_hot) and function_typ from 0.0035 to
+0.0091% FS, model_agreement from 0.0038 to 0.0129% FS (ff_hot), output_cm from -11.9 to
+-14.2 mV (ff_hot), chop_function from 0.0083 to 0.0161% FS (ff_hot) and chop_offset from
+-0.014 to -1.77 uV (ss_cold), and every other row's worst figure, the gain errors' aside, by
+under 1%. Most of the
+stage's error is now a nominal x8 output offset: -0.101 mV at tt against -0.009 mV before
+(offset_x8_mv of the stage bench), while x2 stays within 0.004 mV. With the OTA's schematic in
+place of its extraction the same two designs give -0.007 and +0.0006 mV, with the output common
+mode 7.7 mV lower than before (`signoff sim signoff/lugsca.toml stage --corner tt --schematic`
+on the designs of commits 1da3487 and 190e3b3), so the new switches move the stage's common
+mode and the drawn OTA's own asymmetry turns part of that into offset; the path was not traced
+further. The model leaves this offset out: it is 0.0058% FS in x8 at ff_hot (stage bench),
+against model_agreement's rise of 0.0091% FS there, and the rest of that rise was not traced.
+The chopped mode's rows are the project's own (datasheet, Chopped mode). Noise is
 estimated from .noise of both phases at 125 C and includes kT/C of the sampling and amplifying
 phases, because ngspice has no periodic noise analysis.
 
@@ -104,23 +119,27 @@ boosters' outputs and the cascode gates carry their wiring. Both stay above 45 d
 extracted cells raised noise by about 6 uV at every corner (113.0 uV at ff_cold in the CI run of
 commit 644f77b), and the sampling units of 300 fF brought it back to 106.6 uV (106.9 uV with the
 crossed twins' junctions on the bottom plates). The output common mode's worst is at ff_hot
-(-11.9 mV).
+(-14.2 mV).
 
 ## Mismatch
 
 | run | view | figure |
 |---|---|---|
+| gainerr, 30 samples at tt (CI of 1da3487, tgate_tap on the taps) | extracted | x8 -0.087% to +0.064%, x2 -0.091% to +0.072% |
 | gainerr, 30 samples at tt (CI of 3e52ecf, chopped mode in) | extracted | x8 -0.080% to +0.064%, x2 -0.087% to +0.074% |
 | gainerr, 30 samples at tt (CI of bd8ecce) | extracted | x8 -0.095% to +0.084%, x2 -0.105% to +0.096% |
-| gainerr, 30 samples at ss_cold (`make gainerr-corners`) | extracted | x8 -0.097% to +0.094%, x2 -0.106% to +0.106% |
-| gainerr, 30 samples at ff_hot (`make gainerr-corners`) | extracted | x8 -0.101% to +0.068%, x2 -0.111% to +0.082% |
+| gainerr, 30 samples at ss_cold (`make gainerr-corners`, tgate_tap) | extracted | x8 -0.087% to +0.069%, x2 -0.091% to +0.077% |
+| gainerr, 30 samples at ff_hot (`make gainerr-corners`, tgate_tap) | extracted | x8 -0.113% to +0.049%, x2 -0.108% to +0.066% |
+| gainerr, 30 samples at ss_cold (`make gainerr-corners`, bd8ecce) | extracted | x8 -0.097% to +0.094%, x2 -0.106% to +0.106% |
+| gainerr, 30 samples at ff_hot (`make gainerr-corners`, bd8ecce) | extracted | x8 -0.101% to +0.068%, x2 -0.111% to +0.082% |
 | gainerr, 30 samples at tt (CI of 842afb0, 250 fF units) | schematic | x8 -0.105% to +0.088%, x2 -0.115% to +0.100% |
 | ota_offset, 30 samples at tt (CI of bd8ecce) | extracted | 1.38 mV sigma |
 | ota_offset, 30 samples at ss_cold, ss_hot, ff_cold, ff_hot | extracted | 1.39 to 1.40 mV sigma (worst ff_cold) |
 | ota_offset, 30 samples at tt (CI of 842afb0) | schematic | 1.13 mV sigma |
 
 The gain error ranges are mean plus or minus 3 sigma. `make gainerr-corners` ran on the working
-tree of commit bd8ecce at 13:37 UTC. The corner offset runs are `signoff sim
+tree of commit bd8ecce at 13:37 UTC on 2026-12-25 (marked bd8ecce), and on that of commit
+1da3487, with tgate_tap, at 05:50 UTC on 2026-12-26. The corner offset runs are `signoff sim
 signoff/lugsca.toml offset --corner ss_cold,ss_hot,ff_cold,ff_hot --samples 30` on the working
 tree of commit 7b3b629, whose OTA, bias and offset deck are those of bd8ecce (the offset bench
 holds no sampler). With the same seeds the extracted netlist draws each device's mismatch in
@@ -157,24 +176,28 @@ of 10.2 mV; the extracted netlist draws other samples, as above.
 ## Crossings
 
 `make crossings` runs each block's shortest bench once beyond the five corners, on the
-extracted cells (working tree of commit bd8ecce, at 13:37 UTC): ff at 125 C on 1.7 V, and two
-corners of the project's own in diag/lugsca_extra.toml, which CI does not run, where the
-passives' corner crosses the transistors'.
+extracted cells (working tree of commit 1da3487, at 06:03 UTC on 2026-12-26): ff at 125 C on
+1.7 V, and two corners of the project's own in diag/lugsca_extra.toml, which CI does not run,
+where the passives' corner crosses the transistors'. The gain error row is gainerr with the
+upper tap 20 mV below vdd, nominal (`signoff sim diag/lugsca_extra.toml gainerr --at tap_top=1
+--samples 0` at each of the three, on the same design), which `make crossings` does not run.
 
 | figure | limit | ff_hot at 1.7 V | ss, low R and C, 125 C (noise) or -40 C, 1.7 V | ff, high R and C, 125 C, 1.9 V |
 |---|---|---|---|---|
 | ota_gain | at least 85 dB | 98.0 dB | 105.4 dB | 105.6 dB |
 | worst phase margin (loop) | at least 45 deg | 53.8 deg (boost_p) | 55.4 deg (boost_n_cm) | 50.5 deg (boost_n_cm) |
-| x8_pm | at least 60 deg | 87.3 deg | 91.9 deg | 88.6 deg |
+| x8_pm | at least 60 deg | 87.6 deg | 91.9 deg | 88.9 deg |
 | startup, ramp_us 0 | at most 10 us | 0.060 us | 0.062 us | 0.047 us |
 | startup_off | at most 1% | 5.2e-5 % | 3.3e-6 % | 7.5e-5 % |
-| noise at 125 C | at most 120 uV | 108.9 uV | 116.4 uV | 91.1 uV |
-| settling | at most 200 ns | 55.1 ns | 60.4 ns | 84.5 ns |
+| noise at 125 C | at most 120 uV | 109.1 uV | 116.5 uV | 91.2 uV |
+| settling | at most 200 ns | 54.9 ns | 59.8 ns | 84.0 ns |
+| gain error, upper tap 20 mV below vdd, x8 / x2 | within 0.5% | -0.061% / -0.061% | -0.0076% / -0.0092% | -0.012% / -0.012% |
 
 With sampling units of 250 fF, noise missed its limit with slow transistors and low resistors
 and capacitors (123.7 uV: 79.1 uV of the sampling phase and 95.0 uV of the amplifying phase,
 working tree of commit 7b3b629). The units are now 300 fF (2.4 pF of sampling capacitance a
-side), which brings the case to 116.4 uV (71.7 and 91.7 uV) and leaves the gain and the
+side), which brought the case to 116.4 uV (71.7 and 91.7 uV; 116.5 uV with tgate_tap, 71.9 and
+91.6 uV) and leaves the gain and the
 feedback factor as they were (doc/failures.md). CI does not run this corner, since a sixth
 corner would run every row again; `make crossings` keeps it as a recorded run.
 

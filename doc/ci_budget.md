@@ -8,7 +8,7 @@ cells, and what CI runs of it.
 
 | part | runs in CI | CPU alone at tt | estimate in CI |
 |---|---|---|---|
-| gainerr | nominal and 30 samples at tt | 31.7 s a run | 983 s |
+| gainerr | nominal and 30 samples at tt, and nominal with the upper tap near vdd at 5 corners | 31.7 s a run | 1142 s |
 | stage | 5 corners | 77.5 s | 388 s |
 | settle | 5 corners | 40.4 s | 202 s |
 | loops | 5 corners | 19.8 s | 99 s |
@@ -29,7 +29,7 @@ cells, and what CI runs of it.
 | layouts and extraction | five leaves | 19.7 s | 20 s |
 | Python tests | measures, merge, coupling, offset benches, model, logic, flow, plots | 54 s | 54 s |
 | netlists, logic, packages | | | about 10 s |
-| total | | | 2680 s |
+| total | | | 2839 s |
 
 The whole CI run of commit 289c229, which has the model, the logic bench and the flow, took
 2066 s of CPU alone, and commit 842afb0 6029 s alone, on this machine in one session (Whole
@@ -190,3 +190,25 @@ and chop are the rows' own, and a looser reltol lost a range register before (Tr
 kept). On a 2-core machine three times slower the run is about 2980 s x 3 / 2, some 75 minutes
 of CI's 120.
 
+## The tap-side switches
+
+The tap-side switches (tgate_tap) keep the device count of tgate, and the rows gain_error_top_x8
+and gain_error_top_x2 add five nominal gainerr runs, one at each corner with the upper tap 20 mV
+below vdd. Both whole runs below are `.ci/run` under `/usr/bin/time` in a clean clone with an
+empty HOME, each alone, on one machine (8 cores) on 2026-12-26. That machine ran the design of
+3e52ecf and 1f1c156 (commit 190e3b3, which adds only documents to them) in 6858 s against 2836
+and 3357 s on the machine above, so it is about twice as slow, and its figures compare only with
+each other.
+
+| run | commit | started (UTC) | wall time | CPU time (user and system) |
+|---|---|---|---|---|
+| tgate_tap and the rows with the upper tap near vdd | 1da3487 | 04:21 | 34.1 min | 6233 s, alone |
+| last landed, the design of 3e52ecf | 190e3b3 | 05:04 | 37.4 min | 6858 s, alone |
+
+The settle bench alone at tt (`signoff sim`, `/usr/bin/time`, one run each on the same
+machine) took 64 s before the change and 86 s after it, and a rerun of the two decks with
+ngspice alone took 68 and 72 s for 5332 and 5334 time points, so a single run's time
+moves by a fifth or more with the machine's state. The whole run with tgate_tap took 0.91 of the
+run before it on the same machine, within that spread. On 2 cores of this machine the run would
+take about 6233 / 2 s, some 52 minutes of CI's 120, and on a machine three times slower than the
+machine above, about 1.5 times slower than this one, some 76 minutes.

@@ -3,8 +3,8 @@
 LUGSCA is a fully differential switched-capacitor gain stage on SKY130 for a power-management
 chip. It amplifies a divided battery-voltage or shunt-current sense tap by 2 or 8, selected by a
 pin, and drives the 1 pF sampling array of the chip's SAR ADC at a 0.9 V common mode. In x8 a
-0.5 V output step settles to 0.02% within 96 ns at the slowest corner (ss_hot, extracted, CI
-run of commit 3e52ecf), at a 2 MHz conversion rate, from 1.7 to 1.9 V and from -40 to 125 C.
+0.5 V output step settles to 0.02% within 95 ns at the slowest corner (ss_hot, extracted, CI
+run of commit 1da3487), at a 2 MHz conversion rate, from 1.7 to 1.9 V and from -40 to 125 C.
 
 The amplifier is a folded-cascode OTA whose NMOS and PMOS cascodes are each held by a booster
 amplifier (gain boosting, as in the thesis Design of Operational Amplifier for Pipelined Analog
@@ -29,7 +29,14 @@ In phase 1 (phi1 high) each side samples the tap on eight 300 fF units (2.4 pF) 
 nodes and the outputs are held at vcm. The input switches open 2.5 ns after the summing-node
 switches, so the charge that the input switches release does not enter the sampled charge. In phase 2 the bottom
 plates of the two sides are shorted and the charge moves onto one 300 fF feedback unit a side,
-so the differential gain is Cs/Cf and the tap's common mode is rejected. In x2 only group A (two
+so the differential gain is Cs/Cf and the tap's common mode is rejected. Every switch on a tap,
+on vcm for the plates or on a bottom plate is a tgate_tap, whose PMOS devices do not leak when
+they are off with a side at vdd, so each tap may lie anywhere from 0 V to vdd. With the upper tap
+20 mV below vdd the nominal gain error stays within -0.052% in x8 and -0.019% in x2 at the five
+corners (rows gain_error_top_x8 and gain_error_top_x2, CI run of commit 1da3487), and with the
+lower tap 20 mV above ground within -0.044% and -0.026% (`signoff sim signoff/lugsca.toml
+gainerr --at tap_bottom=1 --samples 0` on commit 486cc03), in both with the drawn leaves
+extracted and the rest schematic. In x2 only group A (two
 units) samples the tap and group B holds its bottom plates at vcm, so the feedback factor, the
 settling and the output noise are the same in both ranges. The output is valid at the end of
 phase 2. The crossed input switches (p1d_c) act only in the chopped mode (Chopped mode,
@@ -72,44 +79,45 @@ capacitors, 1.9 V, -40 and 125 C).
 Each cell gives the least value, the value at tt and the greatest value over the five corners
 (for start-up, over the three supply ramps as well). The schematic column is the CI run of
 commit 842afb0, the last before the layouts, with estimated wire loads. The extracted column is
-the CI run of commit 3e52ecf, in which ota_core, boost_n, boost_p, cmfb and bias are
+the CI run of commit 1da3487, in which ota_core, boost_n, boost_p, cmfb and bias are
 simulated from Magic's capacitance-only extraction of their layouts and the sampler, tgate,
-clkgen and gain_ctrl from their schematics. Every row but the chopped mode's is judged with chop
+tgate_tap, clkgen and gain_ctrl from their schematics. Every row but the chopped mode's is judged with chop
 tied low. The model column is the real-number model in the
 same run, whose OTA gain is its block run's (the project's row model_gain). The schematic column
 predates the sampling units' change from 250 to 300 fF, which moved noise, settling and the gain
-errors, and the chopped mode. The crossed twins and the larger gain_ctrl also change the order in
-which the mismatch samples are drawn, so the gain errors of commit 3e52ecf come from another set
-of 30 samples than those of the commit before the chopped mode (x8 -0.095% to +0.084% in the CI
-run of commit c811cea). Gain errors are mean minus and plus 3 sigma of 30 mismatch samples at tt, and noise is
+errors, and the chopped mode. The tap-side switches (tgate_tap) carry other devices with their
+own mismatch, so the gain errors of commit 1da3487 come from another set of 30 samples than
+those of the commit before them (x8 -0.080% to +0.064% in the CI run of commit 3e52ecf). Gain errors are mean minus and plus 3 sigma of 30 mismatch samples at tt, and noise is
 estimated from .noise of both phases with kT/C included, because ngspice has no periodic noise
 analysis. The table is written by scripts/datasheet_table.py from the two runs' values.csv.
 
 | characteristic | conditions | limit | schematic | extracted | model |
 |---|---|---|---|---|---|
 | OTA DC gain | 0.9 V output common mode | 85 dB min | 102.5 / 106.6 / 109.3 | 103.2 / 108.7 / 110.8 | 103.2 / 108.7 / 110.8 |
-| x8 loop phase margin | amplifying phase | 60 deg min | 87.43 / 89.58 / 93.13 | 87.03 / 89.42 / 93.36 | - |
-| x2 loop phase margin | amplifying phase | 60 deg min | 89.01 / 91.53 / 100.3 | 89.01 / 91.8 / 102 | - |
-| OTA common-mode loop phase margin | amplifying phase | 45 deg min | 82.33 / 83 / 83.29 | 82.22 / 82.76 / 83.14 | - |
-| NMOS booster loop phase margin |  | 45 deg min | 71.85 / 72.8 / 74.66 | 64.68 / 66.22 / 68.91 | - |
-| PMOS booster loop phase margin |  | 45 deg min | 65.88 / 66.66 / 68.24 | 51.54 / 53.38 / 56.87 | - |
-| NMOS booster common-mode phase margin |  | 45 deg min | 57.68 / 60.65 / 66.35 | 49.38 / 51.06 / 55.06 | - |
-| PMOS booster common-mode phase margin |  | 45 deg min | 64.46 / 65.78 / 66.52 | 58.56 / 60.8 / 62.56 | - |
+| x8 loop phase margin | amplifying phase | 60 deg min | 87.43 / 89.58 / 93.13 | 87.34 / 89.89 / 93.42 | - |
+| x2 loop phase margin | amplifying phase | 60 deg min | 89.01 / 91.53 / 100.3 | 89.25 / 92.09 / 102.8 | - |
+| OTA common-mode loop phase margin | amplifying phase | 45 deg min | 82.33 / 83 / 83.29 | 82.22 / 82.78 / 83.15 | - |
+| NMOS booster loop phase margin |  | 45 deg min | 71.85 / 72.8 / 74.66 | 64.68 / 66.21 / 68.9 | - |
+| PMOS booster loop phase margin |  | 45 deg min | 65.88 / 66.66 / 68.24 | 51.57 / 53.44 / 56.88 | - |
+| NMOS booster common-mode phase margin |  | 45 deg min | 57.68 / 60.65 / 66.35 | 49.39 / 51.06 / 55.06 | - |
+| PMOS booster common-mode phase margin |  | 45 deg min | 64.46 / 65.78 / 66.52 | 58.57 / 60.8 / 62.57 | - |
 | bias start-up time | ramps of 0, 1 and 100 us | 10 us max | 0 / 0.03652 / 0.05299 | 0 / 0.04637 / 0.0631 | - |
 | start-up branch current | of the reference current | 1 % max | 5.312e-06 / 6.424e-06 / 7.767e-05 | 4.997e-06 / 6.162e-06 / 7.51e-05 | - |
-| x8 settling, 0.5 V step to 0.02% | 1 pF load a side | 200 ns max | 52.46 / 70.6 / 94.35 | 51.52 / 71.49 / 95.07 | - |
-| input-referred noise, x8 | 125 C, both phases | 120 uV max | 99.84 / 102.5 / 106.9 | 99.53 / 102.5 / 106.9 | - |
-| x8 gain error | tt, mean and 3 sigma of 30 | +-0.5 % max | -0.1048 to +0.08789 | -0.07969 to +0.06403 | - |
-| x2 gain error | tt, mean and 3 sigma of 30 | +-0.5 % max | -0.1149 to +0.1002 | -0.08708 to +0.07361 | - |
-| output common mode less 0.9 V | end of each phase 2 | +-30 mV max | -9.392 / 4.024 / 10.15 | -11.91 / -5.652 / -1.476 | - |
-| supply power | 2 MHz, tt | 5 mW max | 1.368 | 1.378 | - |
-| worst settled output error | x8 and x2, from power-up | 0.5 % FS max | 0.003833 / 0.004462 / 0.011 | 0.003017 / 0.003481 / 0.009806 | - |
+| x8 settling, 0.5 V step to 0.02% | 1 pF load a side | 200 ns max | 52.46 / 70.6 / 94.35 | 51.77 / 71.25 / 94.15 | - |
+| input-referred noise, x8 | 125 C, both phases | 120 uV max | 99.84 / 102.5 / 106.9 | 99.47 / 102.4 / 106.9 | - |
+| x8 gain error | tt, mean and 3 sigma of 30 | +-0.5 % max | -0.1048 to +0.08789 | -0.08732 to +0.06427 | - |
+| x2 gain error | tt, mean and 3 sigma of 30 | +-0.5 % max | -0.1149 to +0.1002 | -0.09141 to +0.0724 | - |
+| x8 gain error, upper tap near vdd | 20 mV below vdd, nominal | +-0.5 % max | - | -0.05203 / -0.02025 / -0.002446 | - |
+| x2 gain error, upper tap near vdd | 20 mV below vdd, nominal | +-0.5 % max | - | -0.0185 / -0.0068 / -0.003985 | - |
+| output common mode less 0.9 V | end of each phase 2 | +-30 mV max | -9.392 / 4.024 / 10.15 | -14.22 / -7.175 / -3.632 | - |
+| supply power | 2 MHz, tt | 5 mW max | 1.368 | 1.379 | - |
+| worst settled output error | x8 and x2, from power-up | 0.5 % FS max | 0.003833 / 0.004462 / 0.011 | 0.007412 / 0.009099 / 0.0163 | - |
 | OTA input offset, sigma | tt, 30 samples | 1.5 mV max | 1.134 | 1.385 | - |
-| model against transistors, x8 | settled outputs, one chopped pair | 0.1 % FS max | - | - | 0.001141 / 0.001141 / 0.003761 |
+| model against transistors, x8 | settled outputs, one chopped pair | 0.1 % FS max | - | - | 0.005956 / 0.006458 / 0.01295 |
 | SFDR at 1.6 Vpp differential | model, coherent sine | 72 dB min (stretch) | - | - | 78.68 / 79.53 / 80.01 |
-| chopped mode, output times its sign | x8 and x2 pairs, range change | 0.5 % FS max | - | 0.002778 / 0.00304 / 0.008288 | - |
-| chopped mode, residual offset of a pair | x8, 0 V, input-referred | +-20 uV max | - | -0.01401 / -0.002805 / 0.004305 | - |
-| straight and crossed switches on together | reset included | 0 ns max | - | -0.3101 / -0.232 / -0.1774 | - |
+| chopped mode, output times its sign | x8 and x2 pairs, range change | 0.5 % FS max | - | 0.007029 / 0.008289 / 0.0161 | - |
+| chopped mode, residual offset of a pair | x8, 0 V, input-referred | +-20 uV max | - | -1.765 / -1.108 / 0.196 | - |
+| straight and crossed switches on together | reset included | 0 ns max | - | -0.3176 / -0.2402 / -0.1853 | - |
 
 With chop low the output offset is not cancelled: over the 30 mismatch samples of the extracted
 CI run of commit bd8ecce the x8 output offset is 15.5 mV rms (-36.3 to +17.2 mV) at tt. The gain
@@ -196,16 +204,16 @@ The chop bench converts, with chop high from before reset is released, a straigh
 x8 conversion at 0 V and at +0.75 V of output, a straight x8 conversion at +0.4 V on the
 phi2 edge at which a change to x2 is pending, a straight and a crossed x2 conversion at +0.75 V
 and a straight x2 conversion at -0.4 V, then asserts reset 100 ns into phase 1 of the next,
-crossed conversion. Figures of the CI run of commit 3e52ecf, with the drawn leaves extracted and
+crossed conversion. Figures of the CI run of commit 1da3487, with the drawn leaves extracted and
 the sampler, clkgen and gain_ctrl schematic:
 
 | corner | output times its sign, worst | residual offset, x8 pair at 0 V | twins' overlap (negative is a gap) |
 |---|---|---|---|
-| tt | 0.0030 % FS | -0.003 uV | -0.232 ns |
-| ss_cold | 0.0033 % FS | -0.014 uV | -0.294 ns |
-| ss_hot | 0.0080 % FS | -0.012 uV | -0.310 ns |
-| ff_cold | 0.0028 % FS | 0.003 uV | -0.177 ns |
-| ff_hot | 0.0083 % FS | 0.004 uV | -0.201 ns |
+| tt | 0.0083 % FS | -1.108 uV | -0.240 ns |
+| ss_cold | 0.0070 % FS | -1.765 uV | -0.308 ns |
+| ss_hot | 0.0113 % FS | -0.233 uV | -0.318 ns |
+| ff_cold | 0.0083 % FS | -1.712 uV | -0.185 ns |
+| ff_hot | 0.0161 % FS | 0.196 uV | -0.206 ns |
 | limit | 0.5 % FS max | +-20 uV max | 0 ns max |
 
 Residual offset. With bottom-plate sampling the charge on each summing node is fixed when p1
@@ -213,28 +221,32 @@ opens, and the twins act before that instant (tracking, settled) or on plates th
 short redefines, so mismatch between the twins leaves no residual to first order. What does not
 cancel is the coupling of the decode lines p1d_s and p1d_c into the floating summing nodes,
 since they fall 2.5 ns after p1 opens: 0.05 fF of difference between a straight and a crossed
-line gives about 19 uV input-referred (0.05 fF x 1.8 V / 300 fF / 2 / 8, by hand). The schematic holds no such coupling, so the figures
-above show the bench's numerical floor, and the row is judged again on the drawn wiring, in
-which the decode lines are kept off the summing nodes. An incomplete reset of Cf leaves a
+line gives about 19 uV input-referred (0.05 fF x 1.8 V / 300 fF / 2 / 8, by hand). The schematic
+holds no such coupling. The residual of up to 1.8 uV above is not the bench's numerical floor
+(the ss_cold run with half the maximum step gives -1.769 uV, `signoff sim signoff/lugsca.toml
+chop --corner ss_cold --at maxstep=2e-9` on commit 1da3487) and came with the tap-side
+switches (under 0.015 uV at every corner in the CI run of commit 3e52ecf); its path through
+the sampler was not traced. The row is judged again on the drawn wiring, in which the decode
+lines are kept off the summing nodes. An incomplete reset of Cf leaves a
 fraction of the previous output, whose sign alternates, so it shows as a gain error of the
 averaged result and not as offset.
 
 clkgen's decode alone (benches/clkgen_decode.sp, `signoff sim diag/lugsca_extra.toml
-clkgen_decode`, schematic, clkgen of commit f0adf37) drives its outputs into the sampler's
-estimated gate loads, without the 30 fF of wire that each line has in the whole stage, toggles
-swap on every phi2 edge, and clears swap in phase 1 of a crossed
-and of a straight conversion:
+clkgen_decode`, schematic, on commit 1da3487) drives its outputs into the gate loads of the
+sampler's tgate and tgate_tap switches, estimated from their gate charge, without the 30 fF of
+wire that each line has in the whole stage, toggles swap on every phi2 edge, and clears swap in
+phase 1 of a crossed and of a straight conversion:
 
 | corner | overlap, group A | overlap, group B | p1 falling to p1d_s and p1d_c falling | last input enable falling to p2 rising |
 |---|---|---|---|---|
-| tt | -0.203 ns | -0.263 ns | 2.54 to 2.57 ns | 7.18 ns |
-| ss_cold | -0.258 ns | -0.335 ns | 3.20 to 3.25 ns | 6.36 ns |
-| ss_hot | -0.276 ns | -0.349 ns | 3.76 to 3.78 ns | 5.97 ns |
-| ff_cold | -0.154 ns | -0.201 ns | 1.88 to 1.90 ns | 7.85 ns |
-| ff_hot | -0.171 ns | -0.221 ns | 2.17 to 2.19 ns | 7.69 ns |
+| tt | -0.217 ns | -0.293 ns | 2.55 to 2.59 ns | 7.14 ns |
+| ss_cold | -0.277 ns | -0.385 ns | 3.25 to 3.27 ns | 6.32 ns |
+| ss_hot | -0.291 ns | -0.387 ns | 3.67 to 3.74 ns | 6.00 ns |
+| ff_cold | -0.166 ns | -0.227 ns | 1.91 to 1.92 ns | 7.81 ns |
+| ff_hot | -0.183 ns | -0.245 ns | 2.16 to 2.22 ns | 7.64 ns |
 
 The decode adds 0.1 to 0.15 ns to the input phase's fall against the plain mode's single
-enable, and the input switches still open at least 5.9 ns before the bottom plates are shorted.
+enable, and the input switches still open at least 6.0 ns before the bottom plates are shorted.
 
 Averaged noise. Chopping does not lower the noise of one conversion, and the mean of N
 de-chopped conversions lowers the white noise by the root of N. The OTA's flicker noise, which
@@ -262,10 +274,11 @@ The rms of the mean of 1024 rests on four blocks of the record, so it is known t
 of its value. The plain mode's residual is the whole offset (41.6 mV at the output), and its
 mean of 1024 stays at about three times the white noise's share because of the flicker noise.
 The chopped residual of 1.05 uV is the record's own noise (the mean of 4096 conversions has
-about 1.4 uV rms). These are figures of the model of commit f0adf37, unchanged since, run by
-`make chop-record` at 17:40 UTC on 2026-12-25, whose typical flicker density is the noise
-bench's fit for the amplifying phase (152.2 nV per root hertz at 1 kHz, input-referred, tt, in
-the model bench of the CI run of commit 3e52ecf with the drawn leaves extracted).
+about 1.4 uV rms). These are figures of `make chop-record` at 06:01 UTC on 2026-12-26 on the
+model with the typical parameters of commit 1da3487's block runs, the same to the last digit as
+the model of commit f0adf37 gave at 17:40 UTC on 2026-12-25. Its typical flicker density is the
+noise bench's fit for the amplifying phase (152.2 nV per root hertz at 1 kHz, input-referred, tt,
+in the model bench of the CI run of commit 1da3487 with the drawn leaves extracted).
 
 ## Typical characteristics
 
@@ -283,10 +296,9 @@ the model bench of the CI run of commit 3e52ecf with the drawn leaves extracted)
 
 The curves are drawn by `make datasheet-plots` (scripts/plot_datasheet.py) from the settle
 bench at tt and ss_hot, the model_params bench at the five corners, the model bench at tt and
-the noise bench at tt and 125 C, each a `signoff sim` run of commit 78198cc's design with the
-five drawn leaves extracted, before the top level's switch lines got their wire loads (settling
-at ss_hot 94.8 ns there against 95.1 ns now), and the model bench's last conversion is the
-crossed half of its chopped pair. The layout is ota_core's GDS as layout/ota_core.tcl draws it.
+the noise bench at tt and 125 C, each a `signoff sim` run of commit 1da3487's design with the
+five drawn leaves extracted (settling at ss_hot 94.2 ns, as in its CI run), and the model
+bench's last conversion is the crossed half of its chopped pair. The layout is ota_core's GDS as layout/ota_core.tcl draws it.
 
 ![ota_core layout](plots/ota_core_layout.png)
 
@@ -336,13 +348,13 @@ signs.
 
 | corner | A0 | gain at 0.8 V | a2 (1/V2) | a4 (1/V4) | swing | tau1 | tau2 | SR | noise, phase 1 | noise, phase 2 | flicker at 1 kHz | agreement | SFDR |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 108.7 dB | 103.0 dB | -0.0245 | 0.451 | 1.55 V | 7.86 ns | 0.082 ns | 87.4 V/us | 52.7 uV | 68.7 uV | 152.2 nV/rtHz | 0.0011 % FS | 79.5 dB |
-| ss_cold | 107.7 dB | 102.7 dB | -0.025 | 0.382 | 1.47 V | 9.22 ns | 0.082 ns | 69.2 V/us | 48.5 uV | 57.6 uV | 151.8 nV/rtHz | 0.0012 % FS | 79.4 dB |
-| ss_hot | 105.1 dB | 84.9 dB | -0.728 | 4.93 | 1.37 V | 9.85 ns | 0.087 ns | 74.1 V/us | 62.5 uV | 77.4 uV | 167.1 nV/rtHz | 0.0030 % FS | 78.7 dB |
-| ff_cold | 110.8 dB | 108.8 dB | 0.0237 | 0.101 | 1.70 V | 6.11 ns | 0.184 ns | 104.4 V/us | 44.1 uV | 63.1 uV | 145.0 nV/rtHz | 0.0015 % FS | 80.0 dB |
-| ff_hot | 103.2 dB | 88.4 dB | -0.251 | 2.33 | 1.42 V | 5.58 ns | 0.325 ns | 118.9 V/us | 62.0 uV | 87.1 uV | 167.6 nV/rtHz | 0.0038 % FS | 78.8 dB |
+| tt | 108.7 dB | 103.0 dB | -0.0245 | 0.451 | 1.55 V | 7.87 ns | 0.070 ns | 90.4 V/us | 52.7 uV | 68.7 uV | 152.2 nV/rtHz | 0.0065 % FS | 79.5 dB |
+| ss_cold | 107.7 dB | 102.7 dB | -0.025 | 0.382 | 1.47 V | 9.22 ns | 0.082 ns | 70.1 V/us | 48.5 uV | 57.6 uV | 151.8 nV/rtHz | 0.0060 % FS | 79.4 dB |
+| ss_hot | 105.1 dB | 84.9 dB | -0.728 | 4.93 | 1.37 V | 9.85 ns | 0.087 ns | 76.8 V/us | 62.6 uV | 77.3 uV | 167.1 nV/rtHz | 0.0065 % FS | 78.7 dB |
+| ff_cold | 110.8 dB | 108.8 dB | 0.0237 | 0.101 | 1.70 V | 6.14 ns | 0.152 ns | 106.7 V/us | 44.1 uV | 63.1 uV | 145.0 nV/rtHz | 0.0076 % FS | 80.0 dB |
+| ff_hot | 103.2 dB | 88.4 dB | -0.251 | 2.33 | 1.42 V | 5.61 ns | 0.288 ns | 125.3 V/us | 61.9 uV | 87.1 uV | 167.6 nV/rtHz | 0.0129 % FS | 78.8 dB |
 
-The parameters come from the model bench in the CI run of commit 3e52ecf, with the drawn leaves
+The parameters come from the model bench in the CI run of commit 1da3487, with the drawn leaves
 extracted. The gain at 0.8 V is the lower of the incremental gains
 at plus and minus 0.8 V, and the swing at ff_cold is the sweep's own reach, since the gain stays
 above 40 dB out to 1.7 V there. Noise here is at each corner's own temperature; the noise row is
@@ -361,7 +373,7 @@ corner's parameters, and the shape of the output's approach to its swing.
 ## Application notes
 
 - The output offset of the OTA (1.38 mV rms input-referred at tt, extracted, CI run of commit
-  3e52ecf) reaches the output multiplied by about ten. With chop low it is not cancelled in this
+  1da3487) reaches the output multiplied by about ten. With chop low it is not cancelled in this
   IP and must be removed above it, for example by the SAR's offset calibration. With chop high
   the back end cancels it by averaging a straight and a crossed conversion of one range, within
   the chopped mode's full scale of 0.75 V a side.
