@@ -26,7 +26,7 @@ module lugsca_model (
     real tau1_ns            = 7.870;    // closed-loop dominant pole
     real tau2_ns            = 0.06990;  // closed-loop second pole
     real slew_v_per_us      = 90.44;    // differential output slew rate
-    real noise_sampling_uv  = 52.66;    // input-referred at x8, rms, phase 1 with its kT/C
+    real noise_sampling_uv  = 52.66;    // input-referred at x8, rms, phase 1 through a silent 1 kohm tap
     real noise_amplifying_uv = 68.72;   // input-referred at x8, rms, phase 2, flicker included
     real swing_v            = 1.549;    // differential output where the ota's gain falls to 40 dB
     real flicker_nv_1k      = 152.2;    // phase 2 flicker at 1 kHz, input-referred at x8, nV/rtHz

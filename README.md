@@ -110,8 +110,9 @@ mode and the drawn OTA's own asymmetry turns part of that into offset; the path 
 further. The model leaves this offset out: it is 0.0058% FS in x8 at ff_hot (stage bench),
 against model_agreement's rise of 0.0091% FS there, and the rest of that rise was not traced.
 The chopped mode's rows are the project's own (datasheet, Chopped mode). Noise is
-estimated from .noise of both phases at 125 C and includes kT/C of the sampling and amplifying
-phases, because ngspice has no periodic noise analysis.
+estimated from .noise of both phases at 125 C, because ngspice has no periodic noise analysis,
+and the sampling phase is taken through a 1 kohm tap whose own noise is left out, which counts
+less than the sampling capacitors' whole kT/C.
 
 The extraction costs the booster loops most of their margin: boost_p_pm falls from 65.9 to
 51.5 degrees and boost_n_cm_pm from 57.7 to 49.4 degrees at their worst corners, as the

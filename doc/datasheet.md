@@ -88,8 +88,9 @@ predates the sampling units' change from 250 to 300 fF, which moved noise, settl
 errors, and the chopped mode. The tap-side switches (tgate_tap) carry other devices with their
 own mismatch, so the gain errors of commit 1da3487 come from another set of 30 samples than
 those of the commit before them (x8 -0.080% to +0.064% in the CI run of commit 3e52ecf). Gain errors are mean minus and plus 3 sigma of 30 mismatch samples at tt, and noise is
-estimated from .noise of both phases with kT/C included, because ngspice has no periodic noise
-analysis. The table is written by scripts/datasheet_table.py from the two runs' values.csv.
+estimated from .noise of both phases, because ngspice has no periodic noise analysis. The
+sampling phase is taken through a 1 kohm tap whose own noise is left out, which counts less than
+the sampling capacitors' whole kT/C. The table is written by scripts/datasheet_table.py from the two runs' values.csv.
 
 | characteristic | conditions | limit | schematic | extracted | model |
 |---|---|---|---|---|---|
@@ -104,7 +105,7 @@ analysis. The table is written by scripts/datasheet_table.py from the two runs' 
 | bias start-up time | ramps of 0, 1 and 100 us | 10 us max | 0 / 0.03652 / 0.05299 | 0 / 0.04637 / 0.0631 | - |
 | start-up branch current | of the reference current | 1 % max | 5.312e-06 / 6.424e-06 / 7.767e-05 | 4.997e-06 / 6.162e-06 / 7.51e-05 | - |
 | x8 settling, 0.5 V step to 0.02% | 1 pF load a side | 200 ns max | 52.46 / 70.6 / 94.35 | 51.77 / 71.25 / 94.15 | - |
-| input-referred noise, x8 | 125 C, both phases | 120 uV max | 99.84 / 102.5 / 106.9 | 99.47 / 102.4 / 106.9 | - |
+| input-referred noise, x8 | 125 C, both phases, 1 kohm tap whose own noise is left out | 120 uV max | 99.84 / 102.5 / 106.9 | 99.47 / 102.4 / 106.9 | - |
 | x8 gain error | tt, mean and 3 sigma of 30 | +-0.5 % max | -0.1048 to +0.08789 | -0.08732 to +0.06427 | - |
 | x2 gain error | tt, mean and 3 sigma of 30 | +-0.5 % max | -0.1149 to +0.1002 | -0.09141 to +0.0724 | - |
 | x8 gain error, upper tap near vdd | 20 mV below vdd, nominal | +-0.5 % max | - | -0.05203 / -0.02025 / -0.002446 | - |
@@ -358,7 +359,8 @@ The parameters come from the model bench in the CI run of commit 1da3487, with t
 extracted. The gain at 0.8 V is the lower of the incremental gains
 at plus and minus 0.8 V, and the swing at ff_cold is the sweep's own reach, since the gain stays
 above 40 dB out to 1.7 V there. Noise here is at each corner's own temperature; the noise row is
-held at 125 C. The model's
+held at 125 C. Phase 1 is taken through the same 1 kohm tap whose own noise is left out, so the
+model's sampled noise is low for a stiffer tap. The model's
 SFDR is set by its own noise floor (4096 conversions of a coherent sine of 127 cycles, noise on,
 chop low). It is 1.6 to 4.1 dB lower than in the CI run of commit c811cea (80.4 to 83.5 dB),
 whose model drew white noise alone; the block figures moved by under 0.5% between the two, so
@@ -384,5 +386,6 @@ corner's parameters, and the shape of the output's approach to its swing.
 - The output is valid only at the end of phase 2; in phase 1 both outputs are shorted to vcm.
 - vcm must be held within 500 ohm and 20 pF of decoupling, because the summing-node and output
   switches return the sampled charge to it every period.
-- Noise figures are estimates from .noise of each phase held static, with kT/C of both phases,
-  and not a periodic noise analysis.
+- Noise figures are estimates from .noise of each phase held static, not a periodic noise
+  analysis, and the sampling phase is taken through a 1 kohm tap whose own noise is left out. A
+  tap of lower impedance than 1 kohm raises the sampling phase's noise above these figures.
