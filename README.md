@@ -26,8 +26,8 @@ plates of the two sides are shorted and the charge moves onto one 300 fF feedbac
 the differential gain is Cs/Cf and the tap's common mode is rejected. In x2 only group A
 samples the tap, and group B holds its bottom plates at vcm, so the feedback factor and the
 settling are the same in both ranges. The switches on the taps, on vcm for the plates and on
-the bottom plates are tgate_tap cells, in which no PMOS that is off leaks with a side at vdd, so
-each tap may lie anywhere from 0 V to vdd (datasheet, Function).
+the bottom plates are tgate_tap cells, whose paths do not leak when they are off with a side at
+vdd, so each tap may lie anywhere from 0 V to vdd (datasheet, Function).
 
 With chop high the stage alternates the polarity of its sampling. Each input switch has a
 crossed twin on the same bottom plate, tied to the other tap, and on every second conversion
@@ -299,7 +299,7 @@ corners and the main curves.
 | cmfb | xschem/cmfb.sch | switched-capacitor CMFB on cap_mim_m3_1, its switches and the reset preset |
 | bias | xschem/bias.sch | beta multiplier on res_high_po with start-up, cascoded mirrors for every bias current, vcasn and vcasp |
 | tgate | xschem/tgate.sch | lvt transmission gate with half-size dummies, for the summing nodes and the output short |
-| tgate_tap | xschem/tgate_tap.sch | transmission gate for every switch on a tap, vcm or a bottom plate: an lvt NMOS, a standard-threshold PMOS, and a native NMOS in series with an lvt PMOS for the middle of the range, so that no PMOS leaks with a tap near vdd when hot |
+| tgate_tap | xschem/tgate_tap.sch | transmission gate for every switch on a tap, vcm or a bottom plate: an lvt NMOS, a standard-threshold PMOS, and a native NMOS in series with an lvt PMOS for the middle of the range, so that no off path leaks with a tap near vdd when hot |
 | clkgen | xschem/clkgen.sch | phase buffers, the delayed-fall input phase, x8 gating, the break-before-make straight and crossed decode, complementary outputs, reset state |
 | ota | spice/ota.spice | ota_core, both boosters and cmfb, with cmc brought out |
 | sampler | spice/sampler.spice | groups A and B of eight units a side, feedback units and their switches, and a crossed twin of every input switch |

@@ -204,11 +204,14 @@ each other.
 |---|---|---|---|---|
 | tgate_tap and the rows with the upper tap near vdd | 1da3487 | 04:21 | 34.1 min | 6233 s, alone |
 | last landed, the design of 3e52ecf | 190e3b3 | 05:04 | 37.4 min | 6858 s, alone |
+| documents and the model's typical parameters since | ce1c6f7 | 06:11 | 38.6 min | 7184 s, alone |
 
 The settle bench alone at tt (`signoff sim`, `/usr/bin/time`, one run each on the same
 machine) took 64 s before the change and 86 s after it, and a rerun of the two decks with
 ngspice alone took 68 and 72 s for 5332 and 5334 time points, so a single run's time
 moves by a fifth or more with the machine's state. The whole run with tgate_tap took 0.91 of the
-run before it on the same machine, within that spread. On 2 cores of this machine the run would
-take about 6233 / 2 s, some 52 minutes of CI's 120, and on a machine three times slower than the
-machine above, about 1.5 times slower than this one, some 76 minutes.
+run before it on the same machine, within that spread; ce1c6f7 gave the same figures as 1da3487
+in 15% more time. On 2 cores of this machine the run would
+take about 6233 to 7184 s over 2, some 52 to 60 minutes of CI's 120, and on a machine three
+times slower than the machine above, about 1.5 times slower than this one, some 76 to 88
+minutes.

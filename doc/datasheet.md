@@ -30,8 +30,9 @@ nodes and the outputs are held at vcm. The input switches open 2.5 ns after the 
 switches, so the charge that the input switches release does not enter the sampled charge. In phase 2 the bottom
 plates of the two sides are shorted and the charge moves onto one 300 fF feedback unit a side,
 so the differential gain is Cs/Cf and the tap's common mode is rejected. Every switch on a tap,
-on vcm for the plates or on a bottom plate is a tgate_tap, whose PMOS devices do not leak when
-they are off with a side at vdd, so each tap may lie anywhere from 0 V to vdd. With the upper tap
+on vcm for the plates or on a bottom plate is a tgate_tap, whose paths do not leak when they are
+off with a side at vdd (a standard-threshold PMOS, and an lvt PMOS behind a native NMOS that
+blocks it), so each tap may lie anywhere from 0 V to vdd. With the upper tap
 20 mV below vdd the nominal gain error stays within -0.052% in x8 and -0.019% in x2 at the five
 corners (rows gain_error_top_x8 and gain_error_top_x2, CI run of commit 1da3487), and with the
 lower tap 20 mV above ground within -0.044% and -0.026% (`signoff sim signoff/lugsca.toml
