@@ -45,8 +45,9 @@ xdut phi1 phi2 x8 preset swap p1 p1_b p1d_s p1d_s_b p1d_c p1d_c_b p1dx_s p1dx_s_
 
 * Gate loads of the sampler's switches: the charge that a full swing moves into one switch at tt
 * with both its sides at 0.9 V, over vdd, is 4.1 fF on a tgate's enable and 5.5 fF on its
-* complement, and 6.8 and 8.8 fF on a tgate_tap's, less than the gate area suggests because each
-* device conducts over part of the swing only. tgate serves the summing nodes and the output short
+* complement, and 6.8 and 8.8 fF on a tgate_tap's (a one-off ngspice run of the two cells with
+* the kit's tt models, not kept), less than the gate area suggests because each device conducts
+* over part of the swing only. tgate serves the summing nodes and the output short
 * (p1), tgate_tap every other switch. The top level's 30 fF of wiring is added on p1 and p2, and
 * the CMFB's small switches are left out.
 cp1 p1 0 46.4f

@@ -102,12 +102,14 @@ the samples are another set than those of the CI run of commit 3e52ecf, the last
 -0.014 to -1.77 uV (ss_cold), and every other row's worst figure, the gain errors' aside, by
 under 1%. Most of the
 stage's error is now a nominal x8 output offset: -0.101 mV at tt against -0.009 mV before
-(offset_x8_mv of the stage bench), while x2 stays within 0.004 mV. With the OTA's schematic in
+(offset_x8_mv of the stage bench, CI runs of commits 1da3487 and 190e3b3, extracted), while x2
+stays within 0.004 mV. With the OTA's schematic in
 place of its extraction the same two designs give -0.007 and +0.0006 mV, with the output common
 mode 7.7 mV lower than before (`signoff sim signoff/lugsca.toml stage --corner tt --schematic`
 on the designs of commits 1da3487 and 190e3b3), so the new switches move the stage's common
 mode and the drawn OTA's own asymmetry turns part of that into offset; the path was not traced
-further. The model leaves this offset out: it is 0.0058% FS in x8 at ff_hot (stage bench),
+further. The model leaves this offset out: it is 0.0058% FS in x8 at ff_hot (stage bench, CI
+run of commit 1da3487, extracted),
 against model_agreement's rise of 0.0091% FS there, and the rest of that rise was not traced.
 The chopped mode's rows are the project's own (datasheet, Chopped mode). Noise is
 estimated from .noise of both phases at 125 C, because ngspice has no periodic noise analysis,

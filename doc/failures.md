@@ -318,8 +318,8 @@ A trial copy with every tgate's PMOS standard-threshold pfet_01v8 at the same si
 in x8 at ff_hot with the upper tap 20 mV below vdd, so the leak was the cause, but it left a gap
 near 1 V at ss_cold, where neither the lvt NMOS nor the standard PMOS conducts well at 1.7 V
 and -40 C: the settle bench at ss_cold with the taps' common mode moved from 0.7 to 0.99 V gave
-281.7 ns and a step of 0.27 V where 0.5 V was due (the same copy, signoff sim, schematic
-sampler). That copy was not kept.
+281.7 ns and a step of 0.27 V where 0.5 V was due (the same copy, signoff sim, drawn leaves
+extracted, the rest schematic). That copy was not kept.
 
 The fix is a second switch leaf, tgate_tap, for every switch on a tap, on vcm for the plates or
 on a bottom plate: the lvt NMOS of tgate, a standard-threshold PMOS of tgate's size, and a
